@@ -1,0 +1,50 @@
+# STRAYCOILCHARGER build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export TMPDIR := /tmp
+
+LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sequencer charge pytest test sweep clean
+
+all: sequencer
+
+sequencer: build/sequencer.spice
+
+# synthesise the sequencer onto sky130_fd_sc_hd
+build/synth/sequencer.v: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/synth/yosys.log -p "read_slang $<; synth -top sequencer -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+# convert the gate-level netlist to transistors
+build/sequencer.spice: build/synth/sequencer.v scripts/netlist2spice.py
+	$(PYTHON) scripts/netlist2spice.py $< $(CELL_SPICE) $@
+
+charge: sequencer
+	$(SIGNOFF) sim signoff/straycoilcharger.toml charge --corner tt | tee build/charge.log
+	@grep -o 'net_power_uw=[^,]*' build/charge.log | head -1 | sed 's/^/net battery power, tt, schematic: /; s/$$/ uW/'
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+test: sequencer pytest
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# longer runs for the datasheet, results recorded in doc/, failed points too
+sweep: sequencer
+	-$(PYTHON) scripts/sweep_tuning.py --codes 2,3,4,5,6,7 --vdd 1.4,1.6,1.8 --ctune 385 --jobs 8 --output doc/tuning_codes.csv
+	-$(PYTHON) scripts/sweep_tuning.py --codes 4 --vdd 1.6 --ctune 355,367,375,385,395,405 --jobs 6 --output doc/tuning_ctune.csv
+	$(PYTHON) scripts/plot_tuning.py doc/tuning_codes.csv doc/tuning_ctune.csv doc/tuning.png
+
+clean:
+	rm -rf build

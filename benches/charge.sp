@@ -1,0 +1,36 @@
+STRAYCOILCHARGER charge bench
+
+.include ../cells/straycoilcharger.spice
+
+* battery
+vbattery battery 0 {vdd}
+
+.include tank.inc
+.include pins.inc
+
+.save v(lx) v(vc) v(vbat) i(vbatmeter) i(vctlmeter)
+.tran 0.2n 3.8u
+
+* figures over 12 tank cycles, a whole number of drain periods
+* The current is taken at the pins, so the battery's 1 us time constant does not
+* bias the average.
+.control
+run
+let battery_power = -v(vbat)*(i(vbatmeter) + i(vctlmeter))
+meas tran power_w avg battery_power from=2.0301u to=3.8u
+meas tran controller_a avg i(vctlmeter) from=2.0301u to=3.8u
+meas tran lxmax max v(lx) from=2.0301u to=3.8u
+meas tran lxmin min v(lx) from=2.0301u to=3.8u
+meas tran vcmax max v(vc) from=2.0301u to=3.8u
+meas tran vcmin min v(vc) from=2.0301u to=3.8u
+let net_power = power_w*1e6
+let controller = controller_a*1e6
+echo "net_power_uw = $&net_power"
+echo "controller_ua = $&controller"
+echo "lx_max_v = $&lxmax"
+echo "lx_min_v = $&lxmin"
+echo "vc_max_v = $&vcmax"
+echo "vc_min_v = $&vcmin"
+.endc
+
+.end
