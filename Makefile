@@ -28,8 +28,9 @@ build/sequencer.spice: build/synth/sequencer.v scripts/netlist2spice.py
 	$(PYTHON) scripts/netlist2spice.py $< $(CELL_SPICE) $@
 
 charge: sequencer
-	$(SIGNOFF) sim signoff/straycoilcharger.toml charge --corner tt | tee build/charge.log
-	@grep -o 'net_power_uw=[^,]*' build/charge.log | head -1 | sed 's/^/net battery power, tt, schematic: /; s/$$/ uW/'
+	$(SIGNOFF) sim signoff/straycoilcharger.toml charge --corner tt > build/charge.log || { cat build/charge.log; exit 1; }
+	@cat build/charge.log
+	@grep '^charge tt:' build/charge.log | grep -o 'net_power_uw=[^,]*' | sed 's/net_power_uw=/net battery power at tt (schematic): /; s/$$/ uW/'
 
 pytest:
 	$(PYTHON) -m pytest -v tests

@@ -81,7 +81,7 @@ XMPR15 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XMPR16 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR RAMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears the ramp between drains
 
-* ramp capacitors, 2 units fixed and 1 2 4 8 switched
+* ramp capacitors, one unit fixed (about two with the node's own) and 1 2 4 8 switched
 * Gate oxide to VCTL, in strong inversion over the ramp's range, so the on-time
 * follows the resistor alone and not the MIM corner.
 XCF_0 RAMP VCTL RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -151,7 +151,7 @@ XMAI1 ARMR ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XMAI2 ARMR ARMB VCTL VCTL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rising edge of TRIG
-XMT1N TD1 TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long L sets a 0.6 ns set pulse
+XMT1N TD1 TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long L stretches the set pulse
 XMT1P TD1 TRIG VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMT2N TD2 TD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2P TD2 TD1 VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

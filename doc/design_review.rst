@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked through as a concrete case, and the plan was changed where the case held. The last column says which test or run covers the finding and whether that test exists yet. Severity is high where the case breaks a row of the specification and medium where it erodes a margin or a device limit.
+The plan was reviewed before design work by reviewers who had no part in it. Findings R1 to R11 come from that review, and C1 and C2 from a second reading of the plan and the specification. Each finding was worked through as a concrete case, and the plan was changed where the case held. The last column says which test or run covers the finding and whether that test exists yet. Severity is high where the case breaks a row of the specification and medium where it erodes a margin or a device limit.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R5
      - Built from kit figures, MG, MO and the switched charge leave the 100 uW row without margin at a drain every 2 cycles.
      - high
-     - A drain every 3 cycles (NCYC = 2), MG at 1200 um (0.72 ohm at tt), MO at 400 um (13 ohm at tt).
+     - A drain every 3 cycles (NCYC = 2), MG at 1200 um (0.72 ohm at tt) and MO at 400 um (13 ohm at tt), both from kit figures.
      - Row net_power_typical on the charge bench (exists).
    * - R6
      - A model without the controller draw and the dead times reads 23 to 39% high, and the closed-form skip loss doubles the loss, so agreement would rest on two cancelling errors.
@@ -70,10 +70,10 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - C1
      - At VBAT = 1.8 V and -1.45 V on VC the common-gate device's source clamps at a junction drop below ground, the gain node follows, and the PMOS load and the next gate see about 2.4 V.
      - high
-     - An NMOS clamp after the series resistor holds the source node near -0.15 V, with an idle copy in the reference branch.
-     - The comparator's stress run at ff_hot with a 1.5 V peak on VC (see the comparator notes below).
+     - An NMOS clamp after the series resistor, enabled once the comparator has tripped, holds the source node above -0.15 V, with an idle copy in the reference branch.
+     - Rows input_clamp and input_overstress on the inputstress bench, with a 1.5 V peak on VC at every corner (exist).
    * - C2
      - Each corner has its own battery voltage, so a code chosen per voltage can silently become a code per corner and hide a one-shot that runs long or short.
      - high
      - Each voltage's code is chosen at tt and 27 C and frozen in the decks, with one L_R, C_R and NCYC for every corner. The crossing of ff at 1.4 V and 70 C runs with the 1.4 V code.
-     - The shared code table in benches/pins.inc (exists). The crossing run is not yet a row.
+     - The code table in benches/pins.inc, shared by the charge and startup benches, and the row net_power_fast_low_battery (exist).

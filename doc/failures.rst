@@ -59,3 +59,9 @@ Offset from the gain-node ceiling
 
 Trip missed after a start near the threshold
    The mismatch bench first started with VC at +60 mV. In 2 of 40 samples at tt, CMP never rose during the fall, so the trip point was not measured. The clamp's hysteresis near 0 V is the likely cause, and it was not traced further. The bench now starts VC at +300 mV before the slow fall, and every sample trips.
+
+Charge bench
+------------
+
+Battery power read low early in the run
+   The first charge bench averaged the current of the battery source, which sits behind 1 ohm and the 1 uF pin capacitor. That network has a 1 us time constant, so the source current still lagged the drains when the window opened, and the power read several percent low unless the run was long. The bench now averages the product of the pin voltage and the currents into the VBAT and VCTL pins. Over 12 cycles from 2 us it reads 144.34 uW, against 144.53 uW over the next 12 cycles.

@@ -37,6 +37,7 @@ def main(argv=None):
         points = sorted((int(row["code"]), float(row["net_power_uw"])) for row in rows if float(row["vdd"]) == vdd)
         left.plot(*zip(*points), marker="o", label=f"{vdd:.1f} V")
     left.set_xlabel("on-time code TON")
+    left.set_title(f"C_R {float(rows[0]['ctune_pf']):.0f} pF", fontsize=8)
     left.set_ylabel("net battery power (uW)")
     left.legend(fontsize=8)
     left.grid(alpha=0.3)
@@ -46,6 +47,7 @@ def main(argv=None):
     points = sorted((float(row["ctune_pf"]), float(row["net_power_uw"])) for row in rows)
     right.plot(*zip(*points), marker="o")
     right.set_xlabel("tuning capacitor C_R (pF)")
+    right.set_title(f"code {rows[0]['code']}, {float(rows[0]['vdd']):.1f} V", fontsize=8)
     right.grid(alpha=0.3)
 
     figure.suptitle("charge bench at tt, schematic (make sweep)", fontsize=9)

@@ -29,7 +29,23 @@ The coil is the only DC path of VC, and it returns to LX, which sits at ground e
 
 All figures are from schematic simulations in ngspice with the kit's models, estimated wire loads and junction areas, made by `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER` or by `make test`. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model.
 
-RESULTS_TABLE
+| figure | limit | tt, 1.6 V, 27 C | ss_cold, 1.4 V, 0 C | ff_hot, 1.8 V, 70 C |
+| --- | --- | --- | --- | --- |
+| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 144.3 | 138.5 | 113.7 |
+| ideality index (net power over the 260 uW available) | | 0.56 | 0.53 | 0.44 |
+| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 140.4 | 133.8 | 122.1 |
+| controller current, sequencer included (uA) | 20 at tt | 12.4 | 10.2 | 15.7 |
+| comparator trip delay on a 0.3 V ring (ns) | 8 | 5.78 | 6.61 | 4.95 |
+| first drain after the start of a 5 us battery ramp (us) | 20 | 9.64 | 11.11 | 8.46 |
+| reference within 5% of its final current (us) | 15 | 5.11 | 5.78 | 4.31 |
+| trip point within 12 mV, 40 mismatch samples | 39 of 40 | | 40 of 40 | |
+| reference current sigma over mean, 40 mismatch samples | 0.10 | | 0.022 | |
+| VC lowest and highest while charging (V) | | -0.66, 0.71 | -0.62, 0.68 | -0.69, 0.73 |
+| LX highest while charging (V) | | 2.70 | 2.52 | 2.69 |
+| comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.122 | -0.138 | -0.135 |
+| drop across the comparator's gain-node load, same case (V) | 1.95 (own row) | 1.72 | 1.54 | 1.93 |
+
+A fast part at 1.4 V and 70 C, with the code chosen for 1.4 V at tt, delivers 125.7 uW (own row). Every figure in the table comes from one `signoff run signoff/straycoilcharger.toml`, the run that `make test` makes, on the schematic. The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles, after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench.
 
 The rows of the specification that are not met, and the parts that are not built yet, are listed in [signoff/pending](signoff/pending).
 
@@ -41,6 +57,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | --- | --- |
 | `make charge` | synthesises the sequencer, runs the charge bench at tt and prints the net battery power |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
+| `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
 `.ci/run` installs what the build needs and calls `make test`.
 
@@ -65,5 +82,5 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | scripts/netlist2spice.py | converts the gate-level netlist to a transistor-level subcircuit |
 | benches/ | ngspice testbenches, one for each bench of the sign-off configuration |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the design failures and the datasheet |
+| doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
 | tests/ | pytest tests of the converter and their input cases |
