@@ -3,24 +3,26 @@
 STRAYCOILCHARGER is a SKY130 hard macro that charges the battery of an implanted pressure or glucose microsensor from a weak 6.78 MHz inductive link. An off-chip series tank rings while the ground switch of an on-chip half-bridge is closed. At a falling zero crossing of the tank capacitor voltage VC, where the coil current peaks, a one-shot opens the ground switch and closes the battery switch for a coded on-time, so the coil current is drained into the battery. A drain follows every NCYC+1 tank cycles, and the comparator that finds the crossing runs every cycle, so the receiver never stops to resynchronise.
 
 ```
-              off chip                    |  STRAYCOILCHARGER
-                                          |
-   VBAT o----------+----------------------+-- VBAT ---+-----------------+
-                   |                      |           |  halfbridge     |
-                 1 uF          L_R  ESR   |          MO (400 um PMOS)   |
-                   |    +--UUU--/\/\--(~)-+-- LX -----+                 |
-   VMID o--+--C_R--+ VC |              EMF|          MG (1200 um NMOS)  |
-           |            |                 |           |  adaptive dead  |
-         1 uF           +-----------------+-- VC      |  time           |
-           |                              |   |      VSS          ON    |
-          VSS                             |   v                   ^     |
-                                          | comparator --CMP--> oneshot |
-                                          |   ^ IBCMP      |       ^ ^  |
-                                          | reference -----|-IBOS--+ |  |
-                                          |   | READY      v         |  |
-                                          |   +-------> sequencer --ARM |
-                                          |              ^ NCYC[3:0]    |
-                                          |  TON[3:0] ---> oneshot      |
+               off chip                     |  STRAYCOILCHARGER
+                                            |
+   battery ---+-----------------------------+-- VBAT ---> halfbridge
+              |                             |             MO, 400 um PMOS to VBAT
+             1 uF                           |             MG, 1200 um NMOS to VSS
+              |                             |             adaptive dead time
+             VSS                            |                |        ^ ON
+                                            |                |        |
+      +-------------------------------------+-- LX ----------+        |
+      |                                     |                         |
+     L_R   1.5 uH                           |                         |
+     ESR   4.8 to 6.7 ohm                   |                         |
+     EMF   118 mV peak, 6.78 MHz            |                         |
+      |                                     |                         |
+      +-------------------------------------+-- VC ---> comparator --CMP--> oneshot <-- TON[3:0]
+      |                                     |              ^ IBCMP   |      ^    ^
+     C_R   385 pF                           |          reference ----|-IBOS-+    |
+      |                                     |              | READY   v           |
+     VMID  VBAT/2, decoupled to VSS         |              +----> sequencer --ARM-+
+                                            |                        ^ NCYC[3:0]
 ```
 
 The coil is the only DC path of VC, and it returns to LX, which sits at ground except during a drain. VC therefore swings about ground, to about -0.7 V at 6.7 ohm, and the pad that carries VC must have no diode to VSS.
@@ -51,7 +53,7 @@ The rows of the specification that are not met, and the parts that are not built
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, Python 3 with pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 | command | what it does |
 | --- | --- |
