@@ -3,7 +3,7 @@
 .subckt halfbridge VBAT VSS LX ON
 
 * power switches
-XMG LX NG VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=176.9 pd=34.8 ps=55.38  $ 0.72 ohm at tt, near the resistance-against-charge optimum
+XMG LX NG VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=176.9 pd=34.8 ps=55.38  $ 0.72 ohm at tt from the kit's 870 ohm um
 XMO LX PG VBAT VBAT sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18  $ 13 ohm at tt, a few uW of conduction loss at the design point
 
 * sense LX against VBAT/2
@@ -23,7 +23,7 @@ XNRN1 NGP ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XNRN2 NGP PGB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MG driver, taper of about 3.5
-XG1N NG1 NGP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ each stage about 3.5 times the last
+XG1N NG1 NGP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ first stage, a light load on the NOR
 XG1P NG1 NGP VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XG2N NG2 NG1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XG2P NG2 NG1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -81,7 +81,7 @@ XMPR15 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XMPR16 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR RAMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears the ramp between drains
 
-* ramp capacitors, one unit fixed (about two with the node's own) and 1 2 4 8 switched
+* ramp capacitors, one unit fixed plus the node's own, and 1 2 4 8 switched
 * Gate oxide to VCTL, in strong inversion over the ramp's range, so the on-time
 * follows the resistor alone and not the MIM corner.
 XCF_0 RAMP VCTL RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
