@@ -9,7 +9,7 @@ rswing swing vc 50
 
 xref vctl 0 ibcmp ibos ready reference
 xcmp vctl 0 vc ibcmp cmp comparator
-xos vctl 0 cmp low ready low low low low ibos on oneshot
+xos vctl 0 cmp low ready low low low low ibos low on oneshot
 rlow low 0 10k
 cwire cmp 0 15f
 

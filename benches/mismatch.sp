@@ -13,7 +13,7 @@ rlow low 0 10k
 xref vctl 0 ibcmp ibos ready reference
 vmeter ibcmp ibcmpm 0
 xcmp vctl 0 vc ibcmpm cmp comparator
-xos vctl 0 cmp low ready low low low low ibos on oneshot
+xos vctl 0 cmp low ready low low low low ibos low on oneshot
 cwire cmp 0 15f
 
 .save v(vc) v(cmp) v(vctl) i(vmeter)

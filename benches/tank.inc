@@ -7,8 +7,9 @@ vbatmeter vbat vbatpin 0
 vctlmeter vbat vctl 0
 
 * coil, ESR and EMF from LX to VC, tuning capacitor to VMID
+.param esr = 6.7
 lcoil lx coil 1.5u
-resr coil emf 6.7
+resr coil emf {esr}
 vemf emf vc sin(0 0.118 6.78e6)
 ctune vc vmid 385p
 

@@ -21,7 +21,7 @@ rlow low 0 10k
 
 xref vctl 0 ibcmp ibos ready reference
 xcmp vctl 0 vc ibcmp cmp comparator
-xos vctl 0 cmp arm ready pullup pullup pullup low ibos on oneshot
+xos vctl 0 cmp arm ready pullup pullup pullup low ibos low on oneshot
 xseq cmp ready low pullup low low arm vctl 0 sequencer
 cwire cmp 0 15f
 con on 0 25f

@@ -1,6 +1,6 @@
 * Half-bridge with adaptive dead time
 
-.subckt halfbridge VBAT VSS LX ON
+.subckt halfbridge VBAT VSS LX ON STOP
 
 * power switches
 XMG LX NG VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=176.9 pd=34.8 ps=55.38  $ 0.72 ohm at tt from the kit's 870 ohm um
@@ -43,5 +43,9 @@ XP1N PG1 PGP VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XP1P PG1 PGP VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XP2N PG PG1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=2.32 ps=11.48  $ pulls the MO gate down in about 0.15 ns
 XP2P PG PG1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=2.32 ps=19.48
+
+* zero-current stop, not built yet: STOP held low
+XSTN STOP VBAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSTP STOP VBAT VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends halfbridge

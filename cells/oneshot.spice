@@ -1,6 +1,6 @@
 * Current-starved one-shot
 
-.subckt oneshot VCTL VSS TRIG ARM READY TON0 TON1 TON2 TON3 IBIAS ON
+.subckt oneshot VCTL VSS TRIG ARM READY TON0 TON1 TON2 TON3 IBIAS STOP ON
 
 * bias from the reference
 XMPB IBIAS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit device of every mirror below
@@ -141,6 +141,10 @@ XMDR DO QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XMC TIMEOUTB DO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCL1 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two units, 2 uA pull-up
 XMCL2 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* end the pulse early at zero coil current
+* STOP from the half-bridge shares the timeout node, so either ends the pulse.
+XMZ TIMEOUTB STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * arm gated by READY
 XMAA1 ARMB ARM VCTL VCTL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
