@@ -10,9 +10,12 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer charge pytest test sweep clean
+.PHONY: all sequencer layout charge pytest test sweep crossings clean
 
-all: sequencer
+CORE := comparator oneshot reference
+GDS := $(CORE:%=build/gds/%.gds)
+
+all: sequencer layout
 
 sequencer: build/sequencer.spice
 
@@ -27,6 +30,16 @@ build/synth/sequencer.v: rtl/sequencer.sv
 build/sequencer.spice: build/synth/sequencer.v scripts/netlist2spice.py
 	$(PYTHON) scripts/netlist2spice.py $< $(CELL_SPICE) $@
 
+# draw the core
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
+	$(PYTHON) layout/core.py --out build/gds
+
+# picture of the drawn core for the datasheet
+doc/core.png: $(GDS) scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd out=$@ -rd work=build/core_plot.gds -rd gds="$(GDS)"
+
 charge: sequencer
 	$(SIGNOFF) sim signoff/straycoilcharger.toml charge --corner tt > build/charge.log || { cat build/charge.log; exit 1; }
 	@cat build/charge.log
@@ -35,7 +48,7 @@ charge: sequencer
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-test: sequencer pytest
+test: sequencer layout pytest
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -46,6 +59,10 @@ sweep: sequencer
 	-$(PYTHON) scripts/sweep_tuning.py --codes 2,3,4,5,6,7 --vdd 1.4,1.6,1.8 --ctune 385 --jobs 8 --output doc/tuning_codes.csv
 	-$(PYTHON) scripts/sweep_tuning.py --codes 4 --vdd 1.6 --ctune 355,367,375,385,395,405 --jobs 6 --output doc/tuning_ctune.csv
 	$(PYTHON) scripts/plot_tuning.py doc/tuning_codes.csv doc/tuning_ctune.csv doc/tuning.png
+
+# each block's shortest bench at the crossings of the specification's ranges, failures recorded too
+crossings: sequencer layout
+	-$(PYTHON) scripts/crossings.py --benches $(CROSSING_BENCHES) --jobs 4 --output doc/crossings.csv
 
 clean:
 	rm -rf build

@@ -1,0 +1,621 @@
+#!/usr/bin/env python3
+"""Core layout: comparator, one-shot and reference"""
+
+import argparse
+import math
+import pathlib
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
+    "capm": (89, 44),
+}
+PIN_DATATYPE = 5
+
+# cut size, spacing, and lower and upper enclosure (across, along)
+CUTS = {
+    "licon": (0.17, 0.17, "poly", (0.05, 0.08), "li", (0.0, 0.08)),
+    "mcon": (0.17, 0.19, "li", (0.0, 0.0), "met1", (0.03, 0.06)),
+    "via": (0.15, 0.17, "met1", (0.055, 0.085), "met2", (0.055, 0.085)),
+    "via2": (0.20, 0.20, "met2", (0.04, 0.085), "met3", (0.065, 0.065)),
+    "via3": (0.20, 0.20, "met3", (0.06, 0.09), "met4", (0.065, 0.065)),
+}
+UPPER = {"li": ("mcon", "met1"), "met1": ("via", "met2"), "met2": ("via2", "met3"), "met3": ("via3", "met4")}
+# square pads that meet each metal's minimum area
+MIN_PAD = {"met1": 0.29, "met2": 0.28, "met3": 0.5, "met4": 0.5}
+
+# MOS geometry
+SD = 0.29          # source or drain strip, one contact column
+ENDCAP = 0.13      # poly past the diffusion
+BAR_GAP = 0.18     # diffusion to the gate bar, keeps its contacts 0.235 from p diffusion
+BAR = 0.33         # gate bar height, contact plus 0.08 each side
+STUB = 0.26        # source and drain met1 strips, wide enough for a via
+TRACK = 0.26       # source and drain met2 tracks
+TRACK_PITCH = 0.55
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Rect:
+    """Box in um on a named layer"""
+
+    def __init__(self, layer, x0, y0, x1, y1):
+        self.layer = layer
+        self.x0, self.y0, self.x1, self.y1 = min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def moved(self, dx, dy):
+        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+
+class Block:
+    """One drawn cell, flat, with its ports labelled in the top cell"""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pins = {}
+        self.routes = []
+
+    def claim(self, net, rect):
+        """Record a routing shape of a net, refusing one that touches another net's"""
+        space = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}[rect.layer] - 0.001
+        for other, shape in self.routes:
+            if other != net and shape.layer == rect.layer and \
+                    rect.x0 < shape.x1 + space and shape.x0 < rect.x1 + space and \
+                    rect.y0 < shape.y1 + space and shape.y0 < rect.y1 + space:
+                raise ValueError(f"{net} on {rect.layer} at ({rect.x0:.2f}, {rect.y0:.2f}) to ({rect.x1:.2f}, "
+                                 f"{rect.y1:.2f}) comes too close to {other} at ({shape.x0:.2f}, {shape.y0:.2f})")
+        self.routes.append((net, rect))
+        return rect
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+        return Rect(layer, x0, y0, x1, y1)
+
+    def add(self, rect):
+        return self.box(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
+
+    def pin(self, name, rect):
+        """Label a port on a drawn shape"""
+        number, _ = LAYERS[rect.layer]
+        index = self.layout.layer(number, PIN_DATATYPE)
+        self.cell.shapes(index).insert(db.Text(name, db.Trans(round(rect.cx * 1000), round(rect.cy * 1000))))
+        self.cell.shapes(index).insert(db.Box(round(rect.x0 * 1000), round(rect.y0 * 1000),
+                                              round(rect.x1 * 1000), round(rect.y1 * 1000)))
+        self.pins[name] = rect
+
+    def cuts(self, cut, x0, y0, x1, y1, size=None, space=None):
+        """Fill a box with as many cuts as fit, centred"""
+        size = size or CUTS[cut][0]
+        space = space or CUTS[cut][1]
+        boxes = []
+        nx = max(1, int(math.floor((x1 - x0 - size) / (size + space) + 1e-6)) + 1)
+        ny = max(1, int(math.floor((y1 - y0 - size) / (size + space) + 1e-6)) + 1)
+        startx = snap((x0 + x1) / 2 - (nx * size + (nx - 1) * space) / 2)
+        starty = snap((y0 + y1) / 2 - (ny * size + (ny - 1) * space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = startx + i * (size + space)
+                y = starty + j * (size + space)
+                boxes.append(self.box(cut, x, y, x + size, y + size))
+        return boxes
+
+    def via(self, lower, upper, x, y, columns=1, rows=1):
+        """Cut stack from one metal to a higher one, centred on a point"""
+        order = ["li", "met1", "met2", "met3", "met4"]
+        pads = []
+        for level in range(order.index(lower), order.index(upper)):
+            bottom = order[level]
+            cut, top = UPPER[bottom]
+            size, space, _, low, _, high = CUTS[cut]
+            width = columns * size + (columns - 1) * space
+            height = rows * size + (rows - 1) * space
+            x0, y0 = snap(x - width / 2), snap(y - height / 2)
+            self.cuts(cut, x0, y0, x0 + width, y0 + height)
+            for metal, enclosure in ((bottom, low), (top, high)):
+                if metal == "li":
+                    pads.append(self.box("li", x0, y0 - 0.085, x0 + width, y0 + height + 0.085))
+                    continue
+                margin = max(enclosure)
+                half_x = max(width / 2 + margin, MIN_PAD[metal] / 2)
+                half_y = max(height / 2 + margin, MIN_PAD[metal] / 2)
+                pads.append(self.box(metal, x - half_x, y - half_y, x + half_x, y + half_y))
+        return pads
+
+    def wire(self, layer, points, width=None):
+        """Manhattan path through the given points"""
+        width = width or {"met1": 0.23, "met2": 0.26, "met3": 0.3, "met4": 0.4, "li": 0.17}[layer]
+        half = width / 2
+        rects = []
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"{layer} wire segment is not Manhattan: {(xa, ya)} to {(xb, yb)}")
+            rects.append(self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+        return rects
+
+    def write(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+    def area_um2(self):
+        box = self.cell.dbbox()
+        return box.width() * box.height()
+
+
+class Device:
+    """Terminals of a drawn device"""
+
+    def __init__(self, **terminals):
+        self.__dict__.update(terminals)
+
+
+def mos(block, x, y, kind, w, l, nf=1, lvt=False, flip=False):
+    """Transistor with vertical gate fingers, tied by a poly bar beside the diffusion.
+
+    The lower-left corner of the diffusion is at (x, y). Each source and drain
+    strip carries one contact column and a met1 strip to two met2 tracks on the
+    far side from the gate bar, drains nearer the diffusion. The bar lies above
+    the diffusion, or below it with flip.
+    """
+    finger = snap(w / nf)
+    length = nf * l + (nf + 1) * SD
+
+    def box(layer, x0, v0, x1, v1):
+        if flip:
+            v0, v1 = finger - v0, finger - v1
+        return block.box(layer, x0, y + v0, x1, y + v1)
+
+    box("diff", x, 0, x + length, finger)
+    box("nsdm" if kind == "n" else "psdm", x - 0.125, -0.125, x + length + 0.125, finger + 0.125)
+    if lvt:
+        box("lvtn", x - 0.18, -0.18, x + length + 0.18, finger + 0.18)
+
+    # gates and the bar that joins them
+    bar = finger + BAR_GAP
+    gate_x = [x + SD + i * (l + SD) for i in range(nf)]
+    for gx in gate_x:
+        box("poly", gx, -ENDCAP, gx + l, bar)
+    bar_x0, bar_x1 = gate_x[0], gate_x[-1] + l
+    if bar_x1 - bar_x0 < 0.33:
+        middle = (bar_x0 + bar_x1) / 2
+        bar_x0, bar_x1 = middle - 0.165, middle + 0.165
+    box("poly", bar_x0, bar, bar_x1, bar + BAR)
+    count = max(1, int((bar_x1 - bar_x0 - 0.16 - 0.17) / 0.34 + 1e-6) + 1)
+    lx0 = snap((bar_x0 + bar_x1) / 2 - (count * 0.34 - 0.17) / 2)
+    for i in range(count):
+        box("licon", lx0 + i * 0.34, bar + 0.08, lx0 + i * 0.34 + 0.17, bar + 0.25)
+    lx1 = lx0 + count * 0.34 - 0.17
+    box("npc", lx0 - 0.1, bar - 0.02, lx1 + 0.1, bar + 0.35)
+    box("li", lx0 - 0.08, bar + 0.08, lx1 + 0.08, bar + 0.25)
+    count = max(1, int((lx1 - lx0 + 0.16 - 0.17) / 0.36 + 1e-6) + 1)
+    mx0 = snap((lx0 + lx1) / 2 - (count * 0.36 - 0.19) / 2)
+    for i in range(count):
+        box("mcon", mx0 + i * 0.36, bar + 0.08, mx0 + i * 0.36 + 0.17, bar + 0.25)
+    gx0, gx1 = mx0 - 0.06, mx0 + count * 0.36 - 0.19 + 0.06
+    if gx1 - gx0 < 0.37:
+        gx0, gx1 = (gx0 + gx1) / 2 - 0.185, (gx0 + gx1) / 2 + 0.185
+    gate = box("met1", gx0, bar + 0.05, gx1, bar + BAR - 0.05)
+
+    # source and drain strips
+    drain = -0.3 - TRACK / 2
+    source = drain - TRACK_PITCH
+    strips = {"s": [], "d": []}
+    for i in range(nf + 1):
+        sx = x + i * (l + SD) + SD / 2
+        count = max(1, int((finger - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        cy0 = snap(finger / 2 - (count * 0.34 - 0.17) / 2)
+        for j in range(count):
+            box("licon", sx - 0.085, cy0 + j * 0.34, sx + 0.085, cy0 + j * 0.34 + 0.17)
+        ly0, ly1 = cy0 - 0.08, cy0 + count * 0.34 - 0.17 + 0.08
+        if ly1 - ly0 < 0.34:
+            ly0, ly1 = (ly0 + ly1) / 2 - 0.17, (ly0 + ly1) / 2 + 0.17
+        box("li", sx - 0.085, ly0, sx + 0.085, ly1)
+        count = max(1, int((ly1 - ly0 - 0.17) / 0.36 + 1e-6) + 1)
+        my0 = snap((ly0 + ly1) / 2 - (count * 0.36 - 0.19) / 2)
+        for j in range(count):
+            box("mcon", sx - 0.085, my0 + j * 0.36, sx + 0.085, my0 + j * 0.36 + 0.17)
+        terminal = "s" if i % 2 == 0 else "d"
+        track = source if terminal == "s" else drain
+        stub = box("met1", sx - STUB / 2, track - 0.16, sx + STUB / 2, my0 + count * 0.36 - 0.19 + 0.06)
+        box("via", sx - 0.075, track - 0.075, sx + 0.075, track + 0.075)
+        strips[terminal].append(stub)
+
+    tracks = {}
+    for terminal, track in (("d", drain), ("s", source)):
+        tracks[terminal] = box("met2", x - 0.015, track - TRACK / 2, x + length + 0.015, track + TRACK / 2)
+    extent = [y + (finger - v if flip else v) for v in (source - TRACK / 2, bar + BAR)]
+    pick = bar + BAR / 2 + 0.1
+    return Device(g=gate, d=tracks["d"], s=tracks["s"], stubs=strips, x0=x, x1=x + length, flip=flip,
+                  y0=min(extent), y1=max(extent), gate_y=y + (finger - pick if flip else pick),
+                  diff=Rect("diff", x, y, x + length, y + finger))
+
+
+def transistor(block, x, y, kind, w, l, nf=1, lvt=False, flip=False, d=None, g=None, s=None):
+    """Transistor whose terminals are claimed for their nets"""
+    device = mos(block, x, y, kind, w, l, nf, lvt, flip)
+    device.nets = {"d": d, "g": g, "s": s}
+    block.claim(d, device.d)
+    block.claim(s, device.s)
+    block.claim(g, device.g)
+    for terminal in "sd":
+        for stub in device.stubs[terminal]:
+            block.claim(device.nets[terminal], stub)
+    return device
+
+
+def lift(block, device, terminal, x=None):
+    """Via stack from a device terminal up to met3; returns the point"""
+    net = device.nets[terminal]
+    if terminal == "g":
+        x = device.g.cx if x is None else x
+        pads = block.via("met1", "met3", x, device.gate_y)
+        y = device.gate_y
+    else:
+        track = getattr(device, terminal)
+        if x is None:
+            x = device.x1 + 0.5 if terminal == "d" else device.x0 - 0.5
+        if x > track.x1 or x < track.x0:
+            block.claim(net, block.box("met2", min(x, track.x1), track.y0, max(x, track.x0), track.y1))
+        pads = block.via("met2", "met3", x, track.cy)
+        y = track.cy
+    for pad in pads:
+        block.claim(net, pad)
+    return (x, y)
+
+
+def trunk(block, net, points, y):
+    """Join met3 points to one met4 trunk by met3 risers"""
+    xs = sorted({round(x, 3) for x, _ in points})
+    for left, right in zip(xs, xs[1:]):
+        if right - left < 0.799:
+            raise ValueError(f"{net} risers at {left:.2f} and {right:.2f} are too close to stand apart")
+    for x, py in points:
+        for riser in block.wire("met3", [(x, py), (x, y)]):
+            block.claim(net, riser)
+        for pad in block.via("met3", "met4", x, y):
+            block.claim(net, pad)
+    xs = [x for x, _ in points]
+    return block.claim(net, block.wire("met4", [(min(xs), y), (max(xs), y)])[0])
+
+
+def connect(block, net, pickups, y):
+    """Lift each (device, terminal[, x]) of a net and join them at y"""
+    points = [lift(block, *pickup) for pickup in pickups]
+    return trunk(block, net, points, y)
+
+
+def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=()):
+    """Transistors side by side on one diffusion baseline, with a tap strip below.
+
+    Each entry is (name, w, l, nf, drain, gate, source), with an optional x of
+    its own; returns the devices by name and the tap strip.
+    """
+    devices = {}
+    for entry in entries:
+        name, w, l, nf, drain, gate, source = entry[:7]
+        x = entry[7] if len(entry) > 7 else x
+        devices[name] = transistor(block, x, y, kind, w, l, nf, lvt=name in lvt, d=drain, g=gate, s=source)
+        x = devices[name].x1 + gap
+    x0 = min(device.x0 for device in devices.values()) - 0.6
+    x1 = max(device.x1 for device in devices.values()) + 0.6
+    strip = tap(block, "p" if kind == "n" else "n", x0, y - 1.65, x1)
+    rail = "VSS" if kind == "n" else "VCTL"
+    block.claim(rail, strip)
+    for device in devices.values():
+        for terminal in "sd":
+            if device.nets[terminal] == rail:
+                tie(block, device, terminal, strip)
+    return devices, strip
+
+
+def bridge(block, net, left, right):
+    """Join the drain of one device to the source of its right neighbour in the gap between them"""
+    x = (left.x1 + right.x0) / 2
+    block.claim(net, block.box("met2", left.d.x1 - 0.1, left.d.y0, x + 0.13, left.d.y1))
+    block.claim(net, block.box("met2", x - 0.13, right.s.y0, right.s.x0 + 0.1, right.s.y1))
+    block.claim(net, block.box("met2", x - 0.13, min(left.d.y0, right.s.y0), x + 0.13, max(left.d.y1, right.s.y1)))
+
+
+def tie(block, device, terminal, rail):
+    """Run a terminal's met1 strips straight into a tap strip"""
+    for stub in device.stubs[terminal]:
+        y0, y1 = (rail.cy, stub.y0) if rail.cy < stub.cy else (stub.y1, rail.cy)
+        block.claim(device.nets[terminal], block.box("met1", stub.x0, y0, stub.x1, y1))
+
+
+def tap(block, kind, x0, y0, x1, height=0.34):
+    """Substrate (p) or well (n) tap strip with met1 on top"""
+    block.box("tap", x0, y0, x1, y0 + height)
+    implant = "psdm" if kind == "p" else "nsdm"
+    block.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + height + 0.125)
+    block.cuts("licon", x0 + 0.12, y0 + 0.085, x1 - 0.12, y0 + height - 0.085)
+    block.box("li", x0, y0 + 0.085, x1, y0 + height - 0.085)
+    block.cuts("mcon", x0 + 0.06, y0 + 0.085, x1 - 0.06, y0 + height - 0.085)
+    return block.box("met1", x0, y0 + 0.055, x1, y0 + height - 0.055)
+
+
+RES_HEAD = 2.08      # slot contact 2.0 long plus 0.08 of poly past it
+RES_WIDTH = 0.69
+RES_PITCH = 1.17
+
+
+def resistor(block, x, y, l, w=RES_WIDTH):
+    """res_high_po unit standing upright, body exactly l long; returns the two heads"""
+    top = y + l + 2 * RES_HEAD
+    block.box("poly", x, y, x + w, top)
+    block.box("polyres", x, y + RES_HEAD, x + w, y + RES_HEAD + l)
+    block.box("npc", x - 0.095, y - 0.095, x + w + 0.095, top + 0.095)
+    heads = []
+    for hy in (y, top - RES_HEAD):
+        block.box("licon", x + w / 2 - 0.095, hy + 0.08, x + w / 2 + 0.095, hy + 2.08)
+        block.box("li", x, hy, x + w, hy + RES_HEAD + 0.08 if hy == y else hy + RES_HEAD)
+        block.cuts("mcon", x + 0.08, hy + 0.1, x + 0.25, hy + RES_HEAD - 0.02)
+        block.cuts("mcon", x + w - 0.25, hy + 0.1, x + w - 0.08, hy + RES_HEAD - 0.02)
+        heads.append(block.box("met1", x + 0.05, hy + 0.03, x + w - 0.05, hy + RES_HEAD - 0.03))
+    return Device(a=heads[0], b=heads[1], x0=x, x1=x + w, y0=y, y1=top)
+
+
+def resistor_implant(block, x0, y0, x1, y1):
+    """Implant and marker around a row of res_high_po units"""
+    block.box("rpm", x0 - 0.29, y0 - 0.2, x1 + 0.29, y1 + 0.2)
+    block.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+
+
+def mim(block, x, y, w, l):
+    """cap_mim_m3_1 with its lower-left capm corner at (x, y); top plate on met4"""
+    block.box("capm", x, y, x + w, y + l)
+    bottom = block.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    block.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3)
+    top = block.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    return Device(top=top, bottom=bottom)
+
+def oneshot():
+    """Current-starved one-shot"""
+    block = Block("oneshot")
+
+    def lanes(devices, base, count):
+        top = base + max(device.diff.y1 - device.diff.y0 for device in devices.values())
+        return [top + 1.25 + k * 0.8 for k in range(count)], top + 1.25 + (count - 1) * 0.8 + 1.8
+
+    def join(net, pickups, y, spine=None):
+        points = [lift(block, *pickup) for pickup in pickups]
+        if spine is not None:
+            points.append((spine, y))
+        return trunk(block, net, points, y)
+
+    # threshold string: 48 units between dummies, VSS at the first top head, VTH at the last
+    units = [resistor(block, 1.0 + i * RES_PITCH, 0.0, 10) for i in range(50)]
+    resistor_implant(block, units[0].x0, 0.0, units[-1].x1, units[0].y1)
+    for i in range(1, 48):
+        head = "a" if i % 2 else "b"
+        left, right = getattr(units[i], head), getattr(units[i + 1], head)
+        block.claim(f"RT{i}", block.box("met1", left.x0, left.cy - 0.25, right.x1, left.cy + 0.25))
+    substrate = tap(block, "p", units[0].x0, -2.6, units[-1].x1)
+    block.claim("VSS", substrate)
+    top = units[0].b.y1
+    ground = block.claim("VSS", block.box("met1", units[0].x0, top + 0.3, units[-1].x1, top + 0.6))
+    for unit in (units[0], units[-1]):
+        block.claim("VSS", block.box("met1", unit.a.x0, substrate.y0, unit.a.x1, unit.a.y1))
+    for unit in (units[0], units[1], units[49]):
+        block.claim("VSS", block.box("met1", unit.b.x0, unit.b.y0, unit.b.x1, top + 0.6))
+
+    # ramp capacitors, gate oxide to VCTL
+    base = 19.0
+    caps, caps_tap = row(block, base, "n", [
+        ("XCB3", 32, 1.4, 8, "B3", "VCTL", "B3"), ("XCB2", 16, 1.4, 4, "B2", "VCTL", "B2"),
+        ("XCB1", 8, 1.4, 2, "B1", "VCTL", "B1"), ("XCB0", 4, 1.4, 1, "B0", "VCTL", "B0"),
+        ("XCF", 4, 1.4, 1, "RAMP", "VCTL", "RAMP")], x=1.0, gap=1.2)
+    for device in caps.values():
+        block.claim(device.nets["d"], block.box("met2", device.s.x0, device.s.y0, device.s.x0 + 0.3, device.d.y1))
+    band0, base = lanes(caps, 19.0, 6)
+
+    # code switches, ramp reset and detector sinks
+    base1 = base
+    switches, switches_tap = row(block, base1, "n", [
+        ("XMS3", 8, 0.15, 2, "B3", "TON3", "RAMP"), ("XMBP3", 0.42, 0.15, 1, "B3", "TON3B", "VSS"),
+        ("XMBI3N", 0.42, 0.15, 1, "TON3B", "TON3", "VSS"),
+        ("XMS2", 4, 0.15, 1, "B2", "TON2", "RAMP"), ("XMBP2", 0.42, 0.15, 1, "B2", "TON2B", "VSS"),
+        ("XMBI2N", 0.42, 0.15, 1, "TON2B", "TON2", "VSS"),
+        ("XMS1", 2, 0.15, 1, "B1", "TON1", "RAMP"), ("XMBP1", 0.42, 0.15, 1, "B1", "TON1B", "VSS"),
+        ("XMBI1N", 0.42, 0.15, 1, "TON1B", "TON1", "VSS"),
+        ("XMS0", 1, 0.15, 1, "B0", "TON0", "RAMP"), ("XMBP0", 0.42, 0.15, 1, "B0", "TON0B", "VSS"),
+        ("XMBI0N", 0.42, 0.15, 1, "TON0B", "TON0", "VSS"),
+        ("XMRR", 2, 0.15, 1, "RAMP", "QB", "VSS"),
+        ("XMN1", 2, 2, 1, "DA", "DA", "VSS"), ("XMN2", 2, 2, 1, "DO", "DA", "VSS"),
+        ("XMDR", 0.5, 0.15, 1, "DO", "QB", "VSS")], x=1.0)
+    band1, base = lanes(switches, base1, 6)
+
+    # p-channel rows share one well: code inverters, ramp switch and detector pair
+    base2 = base
+    inverters = [switches[f"XMBI{bit}N"].x0 for bit in "3210"]
+    ramp, ramp_tap = row(block, base2, "p", [
+        ("XMBI3P", 0.84, 0.15, 1, "TON3B", "TON3", "VCTL", inverters[0]),
+        ("XMBI2P", 0.84, 0.15, 1, "TON2B", "TON2", "VCTL", inverters[1]),
+        ("XMBI1P", 0.84, 0.15, 1, "TON1B", "TON1", "VCTL", inverters[2]),
+        ("XMBI0P", 0.84, 0.15, 1, "TON0B", "TON0", "VCTL", inverters[3]),
+        ("XMSR", 4, 0.15, 1, "RAMP", "QB", "RS", switches["XMRR"].x0 + 0.8),
+        ("XMST", 2, 0.15, 1, "TT", "QB", "TS"),
+        ("XMD1", 8, 0.5, 2, "DA", "RAMP", "TT"), ("XMD2", 8, 0.5, 2, "DO", "VTH", "TT")],
+        lvt=("XMD1", "XMD2"))
+    band2, base = lanes(ramp, base2, 4)
+
+    # bias mirrors: threshold, ramp, detector tail and timeout pull-up
+    base3 = base
+    mirrors, mirrors_tap = row(block, base3, "p", [
+        ("XMPB", 2, 0.5, 1, "IBIAS", "IBIAS", "VCTL"), ("XMPT", 2, 0.5, 1, "VTH", "IBIAS", "VCTL"),
+        ("XMPR", 32, 0.5, 16, "RS", "IBIAS", "VCTL"), ("XMPD", 16, 0.5, 8, "TS", "IBIAS", "VCTL"),
+        ("XMCL", 4, 0.5, 2, "TIMEOUTB", "IBIAS", "VCTL")], x=1.0)
+    band3, base = lanes(mirrors, base3, 2)
+
+    # latch, set path, trigger delay and arm gate, p-channel half
+    base4 = base
+    latch_p, latch_p_tap = row(block, base4, "p", [
+        ("XMQB3", 4, 0.15, 1, "QB", "READY", "VCTL"), ("XMQB2", 4, 0.15, 1, "QB", "TIMEOUTB", "VCTL"),
+        ("XMQB1", 4, 0.15, 1, "QB", "Q", "VCTL"), ("XMQ2", 2, 0.15, 1, "Q", "QB", "VCTL"),
+        ("XMQ1", 2, 0.15, 1, "Q", "SETB", "VCTL"), ("XMON2", 4, 0.15, 1, "ON", "QB", "VCTL"),
+        ("XMSE3", 1, 0.15, 1, "SETB", "ARMR", "VCTL", 24.0), ("XMSE2", 1, 0.15, 1, "SETB", "TDB", "VCTL"),
+        ("XMSE1", 1, 0.15, 1, "SETB", "TRIG", "VCTL"),
+        ("XMT1P", 0.84, 0.5, 1, "TD1", "TRIG", "VCTL", 32.0), ("XMT2P", 0.84, 0.5, 1, "TD2", "TD1", "VCTL"),
+        ("XMT3P", 0.84, 0.5, 1, "TDB", "TD2", "VCTL"),
+        ("XMAA2", 1, 0.15, 1, "ARMB", "READY", "VCTL", 41.0), ("XMAA1", 1, 0.15, 1, "ARMB", "ARM", "VCTL"),
+        ("XMAI2", 1, 0.15, 1, "ARMR", "ARMB", "VCTL")], x=1.0)
+    band4, base = lanes(latch_p, base4, 7)
+    block.box("nwell", 0.0, ramp_tap.y0 - 0.3, max(d.x1 for d in {**ramp, **mirrors, **latch_p}.values()) + 0.9,
+              band4[0] - 0.6)
+
+    # n-channel half
+    base5 = base
+    latch_n, latch_n_tap = row(block, base5, "n", [
+        ("XMQB6", 6, 0.15, 2, "QN3", "READY", "VSS", latch_p["XMQB3"].x0),
+        ("XMQB5", 6, 0.15, 2, "QN2", "TIMEOUTB", "QN3", latch_p["XMQB2"].x0),
+        ("XMQB4", 6, 0.15, 2, "QB", "Q", "QN2", latch_p["XMQB1"].x0),
+        ("XMQ4", 2, 0.15, 1, "QN1", "QB", "VSS", latch_p["XMQ2"].x0),
+        ("XMQ3", 2, 0.15, 1, "Q", "SETB", "QN1", latch_p["XMQ1"].x0),
+        ("XMON1", 2, 0.15, 1, "ON", "QB", "VSS", latch_p["XMON2"].x0),
+        ("XMC", 1, 0.15, 1, "TIMEOUTB", "DO", "VSS", 16.5), ("XMZ", 1, 0.15, 1, "TIMEOUTB", "STOP", "VSS"),
+        ("XMSE6", 2, 0.15, 1, "SN2", "ARMR", "VSS", 24.0),
+        ("XMSE5", 2, 0.15, 1, "SN1", "TDB", "SN2"), ("XMSE4", 2, 0.15, 1, "SETB", "TRIG", "SN1"),
+        ("XMT1N", 0.42, 0.5, 1, "TD1", "TRIG", "VSS", 32.0),
+        ("XMT2N", 0.42, 0.5, 1, "TD2", "TD1", "VSS"), ("XMT3N", 0.42, 0.5, 1, "TDB", "TD2", "VSS"),
+        ("XMAA4", 1, 0.15, 1, "AN1", "READY", "VSS", 41.0),
+        ("XMAA3", 1, 0.15, 1, "ARMB", "ARM", "AN1"), ("XMAI1", 0.5, 0.15, 1, "ARMR", "ARMB", "VSS")])
+    band5, _ = lanes(latch_n, base5, 2)
+    devices = {**caps, **switches, **ramp, **mirrors, **latch_p, **latch_n}
+
+    def at(*picks):
+        return [(devices[name], *rest) for name, *rest in picks]
+
+    # margins: long nets on the left, rails and the threshold node on the right
+    right = max(device.x1 for device in devices.values()) + 2.0
+    spines = {"QB": -0.8, "DO": -1.6, "IBIAS": -2.4, "VCTL": right, "VTH": right + 0.8, "VSS": right + 1.6}
+    pins = {}
+
+    # ramp capacitors to their switches
+    for lane, bit in zip(band0[1:], "3210"):
+        join(f"B{bit}", at((f"XCB{bit}", "d"), (f"XMS{bit}", "d"), (f"XMBP{bit}", "d")), lane)
+    join("RAMP", at(("XCF", "d"), ("XMS3", "s"), ("XMS2", "s"), ("XMS1", "s"), ("XMS0", "s"), ("XMRR", "d")), band0[5])
+    join("VCTL", at(*[(name, "g") for name in caps]), band0[0], spines["VCTL"])
+
+    # code inverters, ramp and detector between the switch row and the ramp row
+    for bit in "3210":
+        pins[f"TON{bit}"] = join(f"TON{bit}", at((f"XMS{bit}", "g"), (f"XMBI{bit}N", "g"), (f"XMBI{bit}P", "g")),
+                                  band1[0])
+        join(f"TON{bit}B", at((f"XMBP{bit}", "g"), (f"XMBI{bit}N", "d"), (f"XMBI{bit}P", "d")), band1[1])
+    join("RAMP", at(("XMRR", "d"), ("XMSR", "d"), ("XMD1", "g")), band1[2])
+    join("DA", at(("XMN1", "d"), ("XMN1", "g"), ("XMN2", "g"), ("XMD1", "d", devices["XMN2"].g.cx)), band1[3])
+    join("DO", at(("XMN2", "d"), ("XMDR", "d"), ("XMD2", "d", devices["XMDR"].x1 + 0.5)), band1[5], spines["DO"])
+    join("QB", at(("XMRR", "g"), ("XMDR", "g"), ("XMSR", "g"), ("XMST", "g")), band1[4], spines["QB"])
+
+    # ramp row to the mirrors
+    join("TT", at(("XMST", "d"), ("XMD1", "s"), ("XMD2", "s")), band2[0])
+    join("RS", at(("XMSR", "s"), ("XMPR", "d")), band2[1])
+    join("TS", at(("XMST", "s"), ("XMPD", "d")), band2[2])
+    join("VTH", at(("XMD2", "g"), ("XMPT", "d")), band2[3], spines["VTH"])
+
+    # mirror gates and the timeout node
+    pins["IBIAS"] = join("IBIAS", at(("XMPB", "d"), ("XMPB", "g"), ("XMPT", "g"), ("XMPR", "g"), ("XMPD", "g"), ("XMCL", "g")),
+                         band3[0], spines["IBIAS"])
+    join("TIMEOUTB", at(("XMCL", "d"), ("XMQB2", "g")), band3[1])
+
+    # latch, set path, trigger delay and arm gate
+    join("QB", at(("XMQB3", "d"), ("XMQB2", "d"), ("XMQB1", "d"), ("XMQ2", "g"), ("XMON2", "g"),
+                  ("XMQB4", "d", devices["XMQB1"].x1 + 0.5), ("XMQ4", "g"), ("XMON1", "g")), band4[0], spines["QB"])
+    join("TD1", at(("XMT1P", "d"), ("XMT2P", "g"), ("XMT1N", "d"), ("XMT2N", "g")), band4[0])
+    join("ARMB", at(("XMAA1", "d"), ("XMAA2", "d"), ("XMAI2", "g"), ("XMAA3", "d"), ("XMAI1", "g")), band4[0])
+    join("Q", at(("XMQB1", "g"), ("XMQ2", "d"), ("XMQ1", "d"), ("XMQB4", "g", devices["XMQB1"].g.cx), ("XMQ3", "d")),
+         band4[1])
+    join("TD2", at(("XMT2P", "d"), ("XMT3P", "g"), ("XMT2N", "d"), ("XMT3N", "g")), band4[1])
+    pins["ARM"] = join("ARM", at(("XMAA1", "g"), ("XMAA3", "g")), band4[1])
+    pins["ON"] = join("ON", at(("XMON2", "d"), ("XMON1", "d")), band4[2])
+    join("TDB", at(("XMSE2", "g"), ("XMSE5", "g"), ("XMT3P", "d"), ("XMT3N", "d")), band4[2])
+    join("TIMEOUTB", at(("XMQB2", "g"), ("XMC", "d"), ("XMZ", "d"), ("XMQB5", "g", devices["XMQB2"].g.cx)), band4[3])
+    pins["TRIG"] = join("TRIG", at(("XMSE1", "g"), ("XMSE4", "g"), ("XMT1P", "g"), ("XMT1N", "g")), band4[3])
+    join("SETB", at(("XMQ1", "g"), ("XMQ3", "g"), ("XMSE3", "d"), ("XMSE2", "d"), ("XMSE1", "d"), ("XMSE4", "d")),
+         band4[4])
+    join("DO", at(("XMC", "g"),), band4[5], spines["DO"])
+    join("ARMR", at(("XMSE3", "g"), ("XMSE6", "g"), ("XMAI2", "d"), ("XMAI1", "d")), band4[5])
+    pins["READY"] = join("READY", at(("XMQB3", "g"), ("XMQB6", "g", devices["XMQB3"].g.cx), ("XMAA2", "g"), ("XMAA4", "g")), band4[6])
+
+    # series nodes above the n-channel half
+    pins["STOP"] = join("STOP", at(("XMZ", "g"),), band5[1], -0.6)
+    for net, upper, lower in (("QN3", "XMQB6", "XMQB5"), ("QN2", "XMQB5", "XMQB4"), ("QN1", "XMQ4", "XMQ3"),
+                              ("SN2", "XMSE6", "XMSE5"), ("SN1", "XMSE5", "XMSE4"), ("AN1", "XMAA4", "XMAA3")):
+        bridge(block, net, devices[upper], devices[lower])
+
+    # threshold node: last resistor head and the filter capacitor
+    head = units[48].b
+    filter_cap = mim(block, head.cx + 3.0, 15.0, 16, 16)
+    rise = block.via("met1", "met3", head.cx, head.cy)
+    for pad in rise:
+        block.claim("VTH", pad)
+    trunk(block, "VTH", [(head.cx, head.cy), (spines["VTH"], 16.0)], 16.0)
+    block.claim("VTH", block.box("met4", head.cx, 15.8, filter_cap.top.x0 + 0.5, 16.2))
+
+    # rails: every tap strip and the resistor ground to its spine
+    heights = {"VCTL": [band0[0]], "VTH": [16.0, band2[3]], "VSS": []}
+    for rail, strip in (("VSS", caps_tap), ("VSS", switches_tap), ("VSS", latch_n_tap), ("VSS", substrate),
+                        ("VSS", ground), ("VCTL", ramp_tap), ("VCTL", mirrors_tap), ("VCTL", latch_p_tap)):
+        block.claim(rail, block.box("met1", strip.x1 - 0.1, strip.y0, spines[rail] + 0.3, strip.y1))
+        for pad in block.via("met1", "met3", spines[rail], strip.cy):
+            block.claim(rail, pad)
+        heights[rail].append(strip.cy)
+
+    # filter capacitor to ground, bias capacitor to VCTL through met2 under the other spines
+    block.claim("VSS", block.box("met3", spines["VSS"], 24.0, filter_cap.bottom.x0 + 0.5, 24.6))
+    bias_cap = mim(block, head.cx + 3.0, 36.0, 32, 32)
+    block.claim("IBIAS", block.box("met4", pins["IBIAS"].x1 - 0.4, pins["IBIAS"].y0, bias_cap.top.x0 + 0.5,
+                                   pins["IBIAS"].y1))
+    tab = bias_cap.bottom.x0 - 1.0
+    for x in (spines["VCTL"], tab):
+        for pad in block.via("met2", "met3", x, 37.0):
+            block.claim("VCTL", pad)
+    block.claim("VCTL", block.wire("met2", [(spines["VCTL"], 37.0), (tab, 37.0)])[0])
+    block.claim("VCTL", block.box("met3", tab - 0.25, 36.6, bias_cap.bottom.x0 + 0.5, 37.4))
+    heights["VCTL"].append(37.0)
+
+    # spines
+    for net, ys in (("QB", [band1[4], band4[0]]), ("DO", [band1[5], band4[5]]), *heights.items()):
+        block.claim(net, block.wire("met3", [(spines[net], min(ys)), (spines[net], max(ys))])[0])
+
+    # ports
+    for net, rect in pins.items():
+        block.pin(net, rect)
+    block.pin("VCTL", Rect("met3", spines["VCTL"] - 0.15, heights["VCTL"][0], spines["VCTL"] + 0.15, 37.0))
+    block.pin("VSS", Rect("met3", spines["VSS"] - 0.15, 24.0, spines["VSS"] + 0.15, 24.6))
+    return block
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    for draw in DRAWN:
+        block = draw()
+        block.write(out / f"{block.cell.name}.gds")
+        print(f"core.py: wrote {out / block.cell.name}.gds, {block.area_um2():.0f} um2")
+
+
+DRAWN = [oneshot]
+
+if __name__ == "__main__":
+    main()
