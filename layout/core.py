@@ -298,13 +298,21 @@ def trunk(block, net, points, y):
     return block.claim(net, block.wire("met4", [(min(xs), y), (max(xs), y)])[0])
 
 
-def connect(block, net, pickups, y):
-    """Lift each (device, terminal[, x]) of a net and join them at y"""
+def connect(block, net, pickups, y, spine=None):
+    """Lift each (device, terminal[, x]) of a net and join them on a trunk at y, reaching a spine at x"""
     points = [lift(block, *pickup) for pickup in pickups]
+    if spine is not None:
+        points.append((spine, y))
     return trunk(block, net, points, y)
 
 
-def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=()):
+def lanes(devices, base, count):
+    """Trunk heights above a row, and the base of the row that can follow"""
+    top = base + max(device.diff.y1 - device.diff.y0 for device in devices.values())
+    return [top + 1.25 + k * 0.8 for k in range(count)], top + 1.25 + (count - 1) * 0.8 + 1.8
+
+
+def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=(), rail=None):
     """Transistors side by side on one diffusion baseline, with a tap strip below.
 
     Each entry is (name, w, l, nf, drain, gate, source), with an optional x of
@@ -319,7 +327,7 @@ def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=()):
     x0 = min(device.x0 for device in devices.values()) - 0.6
     x1 = max(device.x1 for device in devices.values()) + 0.6
     strip = tap(block, "p" if kind == "n" else "n", x0, y - 1.65, x1)
-    rail = "VSS" if kind == "n" else "VCTL"
+    rail = rail or ("VSS" if kind == "n" else "VCTL")
     block.claim(rail, strip)
     for device in devices.values():
         for terminal in "sd":
@@ -393,15 +401,8 @@ def oneshot():
     """Current-starved one-shot"""
     block = Block("oneshot")
 
-    def lanes(devices, base, count):
-        top = base + max(device.diff.y1 - device.diff.y0 for device in devices.values())
-        return [top + 1.25 + k * 0.8 for k in range(count)], top + 1.25 + (count - 1) * 0.8 + 1.8
-
     def join(net, pickups, y, spine=None):
-        points = [lift(block, *pickup) for pickup in pickups]
-        if spine is not None:
-            points.append((spine, y))
-        return trunk(block, net, points, y)
+        return connect(block, net, pickups, y, spine)
 
     # threshold string: 48 units between dummies, VSS at the first top head, VTH at the last
     units = [resistor(block, 1.0 + i * RES_PITCH, 0.0, 10) for i in range(50)]
@@ -604,6 +605,173 @@ def oneshot():
     block.pin("VSS", Rect("met3", spines["VSS"] - 0.15, 24.0, spines["VSS"] + 0.15, 24.6))
     return block
 
+def reference():
+    """Beta-multiplier current reference"""
+    block = Block("reference")
+    spines = {"VSS": -0.8, "VCTL": -1.6, "VN": -2.4, "VP": -3.2, "SU": -4.0, "RC": -4.8, "RB": -5.6, "READY": -6.4}
+    heights = {net: [] for net in spines}
+    pins = {}
+
+    def join(net, pickups, y, spine=True):
+        if spine and net in spines:
+            heights[net].append(y)
+        return connect(block, net, pickups, y, spines.get(net) if spine else None)
+
+    def rail(net, strip):
+        block.claim(net, block.box("met1", spines[net] - 0.3, strip.y0, strip.x0 + 0.1, strip.y1))
+        for pad in block.via("met1", "met3", spines[net], strip.cy):
+            block.claim(net, pad)
+        heights[net].append(strip.cy)
+
+    # resistor string: 45 units between dummies, VCTL at the first top head, VR at the last bottom head
+    units = [resistor(block, 1.0 + i * RES_PITCH, 0.0, 10) for i in range(47)]
+    resistor_implant(block, units[0].x0, 0.0, units[-1].x1, units[0].y1)
+    for i in range(1, 45):
+        head = "a" if i % 2 else "b"
+        left, right = getattr(units[i], head), getattr(units[i + 1], head)
+        block.claim(f"R{i}", block.box("met1", left.x0, left.cy - 0.25, right.x1, left.cy + 0.25))
+    substrate = tap(block, "p", units[0].x0, -2.6, units[-1].x1)
+    block.claim("VSS", substrate)
+    for dummy in (units[0], units[-1]):
+        block.claim("VSS", block.box("met1", dummy.a.x0, substrate.y0, dummy.a.x1, dummy.b.y1))
+    rail("VSS", substrate)
+
+    # 1:8 pair, common centroid: the unit device in the middle of the eight, dummies at the ends
+    base = 19.5
+    pitch = 4.87 + 1.0
+    left_x = [1.0 + k * pitch for k in range(5)]
+    middle_x = left_x[-1] + 4.87 + 2.6
+    right_x = [middle_x + 4.87 + 2.6 + k * pitch for k in range(5)]
+    pair = {}
+    for k, x in enumerate(left_x + right_x):
+        name = "DUMMY_L" if k == 0 else "DUMMY_R" if k == 9 else f"XMP2_{k}"
+        nets = ("VR", "VR", "VR") if name.startswith("DUMMY") else ("VN", "VP", "VR")
+        pair[name] = transistor(block, x, base, "p", 24, 2, 2, d=nets[0], g=nets[1], s=nets[2])
+    pair["XMP1"] = transistor(block, middle_x, base, "p", 24, 2, 2, d="VP", g="VP", s="VCTL")
+    wells = {}
+    for side, xs, net in (("left", left_x, "VR"), ("middle", [middle_x], "VCTL"), ("right", right_x, "VR")):
+        x0, x1 = xs[0] - 0.3, xs[-1] + 4.87 + 0.3
+        strip = tap(block, "n", x0, base - 1.65, x1)
+        block.claim(net, strip)
+        block.box("nwell", x0 - 0.3, base - 2.0, x1 + 0.3, base + 12.9)
+        wells[side] = strip
+    for name, device in pair.items():
+        strip = wells["middle"] if name == "XMP1" else wells["left"] if device.x0 < middle_x else wells["right"]
+        tie(block, device, "s", strip)
+        if name.startswith("DUMMY"):
+            tie(block, device, "d", strip)
+            stub = device.stubs["s"][0]
+            block.claim("VR", block.box("met1", stub.x0, stub.y1 - 0.1, stub.x1, device.g.y1))
+            block.claim("VR", block.box("met1", stub.x0, device.g.y0, device.g.x0 + 0.1, device.g.y1))
+    # string ends: VR head to both outer wells, VCTL head and the middle well to VCTL
+    band0 = [15.6, 16.4, 17.2]
+    vctl_head, vr_head = units[1].b, units[45].a
+    points = []
+    for net, head in (("VR", vr_head), ("VCTL", vctl_head)):
+        for pad in block.via("met1", "met3", head.cx, head.cy):
+            block.claim(net, pad)
+    points = {"VR": [(vr_head.cx, vr_head.cy)], "VCTL": [(vctl_head.cx, vctl_head.cy)]}
+    for side, net in (("left", "VR"), ("right", "VR"), ("middle", "VCTL")):
+        strip = wells[side]
+        x = strip.x0 + 3.5 if side == "left" else strip.x1 - 1.2 if side == "right" else strip.cx
+        for pad in block.via("met1", "met3", x, strip.cy):
+            block.claim(net, pad)
+        points[net].append((x, strip.cy))
+    trunk(block, "VR", points["VR"], band0[0])
+    join("VN", [(device, "d", device.g.cx) for name, device in pair.items() if name.startswith("XMP2")], band0[1])
+    heights["VCTL"].append(band0[2])
+    trunk(block, "VCTL", points["VCTL"] + [(spines["VCTL"], band0[2])], band0[2])
+
+    # core mirror: n-channel side, and the comparator's bias outputs
+    band1, base = lanes(pair, 19.5, 3)
+    join("VP", [(device, "g") for device in pair.values() if device.nets["g"] == "VP"] + [(pair["XMP1"], "d", pair["XMP1"].g.cx)],
+         band1[0])
+    mirror, mirror_tap = row(block, base, "n", [
+        ("XMN1", 2, 10, 1, "VN", "VN", "VSS"), ("XMN2", 2, 10, 1, "VP", "VN", "VSS"),
+        ("XMOC1", 2, 10, 1, "IBCMP", "VN", "VSS"), ("XMOC2", 2, 10, 1, "IBCMP", "VN", "VSS")], x=1.0)
+    rail("VSS", mirror_tap)
+    join("VP", [(mirror["XMN2"], "d")], band1[0])
+    join("VN", [(mirror["XMN1"], "d"), (mirror["XMN1"], "g"), (mirror["XMN2"], "g"), (mirror["XMOC1"], "g"),
+                (mirror["XMOC2"], "g")], band1[1])
+    pins["IBCMP"] = join("IBCMP", [(mirror["XMOC1"], "d"), (mirror["XMOC2"], "d")], band1[2])
+
+    # one-shot bias output, start-up sense and READY's n-channel devices
+    band2, base = lanes(mirror, base, 7)
+    sense, sense_tap = row(block, base, "n", [
+        ("XMOS1", 2, 10, 1, "IBOS", "VN", "VSS"), ("XMOS2", 2, 10, 1, "IBOS", "VN", "VSS"),
+        ("XMSD", 2, 10, 1, "SU", "VN", "VSS"), ("XMST", 1, 2, 1, "VP", "SU", "VSS"),
+        ("XMRR", 0.42, 1, 1, "RC", "SU", "VSS"), ("XMI1N", 0.42, 4, 1, "RB", "RC", "VSS"),
+        ("XMI2N", 0.42, 0.15, 1, "READY", "RB", "VSS"), ("XMRD", 2, 0.15, 1, "READY", "SU", "VSS")], x=1.0)
+    rail("VSS", sense_tap)
+    join("VN", [(sense["XMOS1"], "g"), (sense["XMOS2"], "g"), (sense["XMSD"], "g")], band2[0])
+    pins["IBOS"] = join("IBOS", [(sense["XMOS1"], "d"), (sense["XMOS2"], "d")], band2[1])
+    join("SU", [(sense["XMSD"], "d"), (sense["XMST"], "g"), (sense["XMRR"], "g"), (sense["XMRD"], "g")], band2[2])
+    join("VP", [(sense["XMST"], "d")], band2[3])
+    join("RC", [(sense["XMRR"], "d"), (sense["XMI1N"], "g")], band2[4])
+    join("RB", [(sense["XMI1N"], "d"), (sense["XMI2N"], "g")], band2[5])
+    join("READY", [(sense["XMI2N"], "d"), (sense["XMRD"], "d")], band2[6])
+
+    # start-up pull-up chain, gates at VSS
+    band3, base = lanes(sense, base, 1)
+    chain1, chain1_tap = row(block, base, "p", [
+        ("XMSU1", 1, 20, 1, "SU1", "VSS", "VCTL"), ("XMSU2", 1, 20, 1, "SU2", "VSS", "SU1"),
+        ("XMSU3", 1, 20, 1, "SU3", "VSS", "SU2")], x=1.0)
+    bridge(block, "SU1", chain1["XMSU1"], chain1["XMSU2"])
+    bridge(block, "SU2", chain1["XMSU2"], chain1["XMSU3"])
+    join("VSS", [(device, "g") for device in chain1.values()], band3[0])
+    band4, base = lanes(chain1, base, 2)
+    chain2, chain2_tap = row(block, base, "p", [
+        ("XMSU4", 1, 20, 1, "SU4", "VSS", "SU3"), ("XMSU5", 1, 20, 1, "SU5", "VSS", "SU4"),
+        ("XMSU6", 1, 20, 1, "SU", "VSS", "SU5")], x=1.0)
+    bridge(block, "SU4", chain2["XMSU4"], chain2["XMSU5"])
+    bridge(block, "SU5", chain2["XMSU5"], chain2["XMSU6"])
+    join("SU3", [(chain1["XMSU3"], "d"), (chain2["XMSU4"], "s")], band4[0], spine=False)
+    join("VSS", [(device, "g") for device in chain2.values()], band4[1])
+
+    # READY delay: charging device, inverters and the latch back
+    band5, base = lanes(chain2, base, 4)
+    ready, ready_tap = row(block, base, "p", [
+        ("XMRC", 1.5, 4, 1, "RC", "VP", "VCTL"), ("XMI1P", 0.42, 2, 1, "RB", "RC", "VCTL"),
+        ("XMFB", 0.42, 0.5, 1, "RC", "RB", "VCTL"), ("XMI2P", 0.84, 0.15, 1, "READY", "RB", "VCTL")], x=1.0)
+    join("SU", [(chain2["XMSU6"], "d")], band5[0])
+    join("VP", [(ready["XMRC"], "g")], band5[1])
+    rc_lane = join("RC", [(ready["XMRC"], "d"), (ready["XMI1P"], "g"), (ready["XMFB"], "d")], band5[2])
+    join("RB", [(ready["XMI1P"], "d"), (ready["XMFB"], "g"), (ready["XMI2P"], "g")], band5[3])
+    band6, top = lanes(ready, base, 3)
+    pins["READY"] = join("READY", [(ready["XMI2P"], "d")], band6[0])
+    for strip in (chain1_tap, chain2_tap, ready_tap):
+        rail("VCTL", strip)
+    block.box("nwell", chain1_tap.x0 - 0.4, chain1_tap.y0 - 0.3, chain1_tap.x1 + 0.4, band6[0] - 0.6)
+
+    # start-up coupling capacitor and READY delay capacitor
+    coupling = mim(block, 22.0, band5[-1] + 1.0, 10, 10)
+    delay = mim(block, 36.0, band5[-1] + 1.0, 12, 12)
+    heights["VCTL"].append(band6[1])
+    block.claim("VCTL", block.wire("met4", [(spines["VCTL"], band6[1]), (coupling.top.x0 + 0.5, band6[1])])[0])
+    for pad in block.via("met3", "met4", spines["VCTL"], band6[1]):
+        block.claim("VCTL", pad)
+    tab_x = coupling.bottom.x0 + 4.0
+    block.claim("SU", block.box("met3", tab_x - 0.3, band5[0] - 0.3, tab_x + 0.3, coupling.bottom.y0 + 0.5))
+    for pad in block.via("met3", "met4", tab_x, band5[0]):
+        block.claim("SU", pad)
+    block.claim("RC", block.box("met4", rc_lane.x1 - 0.4, band5[2] - 0.2, delay.top.x0 + 0.6, band5[2] + 0.2))
+    block.claim("RC", block.box("met4", delay.top.x0, band5[2] - 0.2, delay.top.x0 + 0.6, delay.top.y0 + 0.5))
+    tab_x = delay.bottom.x1 - 2.0
+    block.claim("VSS", block.box("met3", tab_x - 0.3, band4[1] - 0.3, tab_x + 0.3, delay.bottom.y0 + 0.5))
+    for pad in block.via("met3", "met4", tab_x, band4[1]):
+        block.claim("VSS", pad)
+
+    # spines and ports
+    for net, x in spines.items():
+        ys = heights[net]
+        if len(ys) > 1:
+            block.claim(net, block.wire("met3", [(x, min(ys)), (x, max(ys))])[0])
+    for net, rect in pins.items():
+        block.pin(net, rect)
+    for net in ("VCTL", "VSS"):
+        block.pin(net, Rect("met3", spines[net] - 0.15, min(heights[net]), spines[net] + 0.15, max(heights[net])))
+    return block
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
@@ -615,7 +783,7 @@ def main():
         print(f"core.py: wrote {out / block.cell.name}.gds, {block.area_um2():.0f} um2")
 
 
-DRAWN = [oneshot]
+DRAWN = [oneshot, reference]
 
 if __name__ == "__main__":
     main()
