@@ -23,7 +23,7 @@ xos vctl 0 trig arm ready ton0 ton1 ton2 ton3 ibias stop on oneshot
 con on 0 40f
 
 .save v(on) v(vctl)
-.tran 0.1n 800n
+.tran 0.1n 950n
 
 * width of the third to fifth pulses at half supply
 .control

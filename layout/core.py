@@ -443,7 +443,8 @@ def oneshot():
         ("XMBI0N", 0.42, 0.15, 1, "TON0B", "TON0", "VSS"),
         ("XMRR", 2, 0.15, 1, "RAMP", "QB", "VSS"),
         ("XMN1", 2, 2, 1, "DA", "DA", "VSS"), ("XMN2", 2, 2, 1, "DO", "DA", "VSS"),
-        ("XMDR", 0.5, 0.15, 1, "DO", "QB", "VSS")], x=1.0)
+        ("XMDR", 0.5, 0.15, 1, "DO", "QB", "VSS"), ("XMC", 1, 0.15, 1, "TIMEOUTB", "DO", "VSS"),
+        ("XMZ", 1, 0.15, 1, "TIMEOUTB", "STOP", "VSS")], x=1.0)
     band1, base = lanes(switches, base1, 6)
 
     # p-channel rows share one well: code inverters, ramp switch and detector pair
@@ -493,22 +494,22 @@ def oneshot():
         ("XMQ4", 2, 0.15, 1, "QN1", "QB", "VSS", latch_p["XMQ2"].x0),
         ("XMQ3", 2, 0.15, 1, "Q", "SETB", "QN1", latch_p["XMQ1"].x0),
         ("XMON1", 2, 0.15, 1, "ON", "QB", "VSS", latch_p["XMON2"].x0),
-        ("XMC", 1, 0.15, 1, "TIMEOUTB", "DO", "VSS", 16.5), ("XMZ", 1, 0.15, 1, "TIMEOUTB", "STOP", "VSS"),
         ("XMSE6", 2, 0.15, 1, "SN2", "ARMR", "VSS", 24.0),
         ("XMSE5", 2, 0.15, 1, "SN1", "TDB", "SN2"), ("XMSE4", 2, 0.15, 1, "SETB", "TRIG", "SN1"),
         ("XMT1N", 0.42, 0.5, 1, "TD1", "TRIG", "VSS", 32.0),
         ("XMT2N", 0.42, 0.5, 1, "TD2", "TD1", "VSS"), ("XMT3N", 0.42, 0.5, 1, "TDB", "TD2", "VSS"),
         ("XMAA4", 1, 0.15, 1, "AN1", "READY", "VSS", 41.0),
         ("XMAA3", 1, 0.15, 1, "ARMB", "ARM", "AN1"), ("XMAI1", 0.5, 0.15, 1, "ARMR", "ARMB", "VSS")])
-    band5, _ = lanes(latch_n, base5, 2)
+    band5, _ = lanes(latch_n, base5, 1)
     devices = {**caps, **switches, **ramp, **mirrors, **latch_p, **latch_n}
 
     def at(*picks):
         return [(devices[name], *rest) for name, *rest in picks]
 
     # margins: long nets on the left, rails and the threshold node on the right
-    right = max(device.x1 for device in devices.values()) + 2.0
-    spines = {"QB": -0.8, "DO": -1.6, "IBIAS": -2.4, "VCTL": right, "VTH": right + 0.8, "VSS": right + 1.6}
+    right = max(device.x1 for device in devices.values()) + 2.6
+    spines = {"QB": -0.8, "IBIAS": -2.4, "TIMEOUTB": right - 0.8, "VCTL": right, "VTH": right + 0.8,
+              "VSS": right + 1.6}
     pins = {}
 
     # ramp capacitors to their switches
@@ -524,7 +525,9 @@ def oneshot():
         join(f"TON{bit}B", at((f"XMBP{bit}", "g"), (f"XMBI{bit}N", "d"), (f"XMBI{bit}P", "d")), band1[1])
     join("RAMP", at(("XMRR", "d"), ("XMSR", "d"), ("XMD1", "g")), band1[2])
     join("DA", at(("XMN1", "d"), ("XMN1", "g"), ("XMN2", "g"), ("XMD1", "d", devices["XMN2"].g.cx)), band1[3])
-    join("DO", at(("XMN2", "d"), ("XMDR", "d"), ("XMD2", "d", devices["XMDR"].x1 + 0.5)), band1[5], spines["DO"])
+    join("DO", at(("XMN2", "d"), ("XMDR", "d"), ("XMD2", "d", devices["XMDR"].x1 + 0.5), ("XMC", "g")), band1[5])
+    pins["STOP"] = join("STOP", at(("XMZ", "g"),), band1[0])
+    join("TIMEOUTB", at(("XMC", "d"), ("XMZ", "d")), band1[1], spines["TIMEOUTB"])
     join("QB", at(("XMRR", "g"), ("XMDR", "g"), ("XMSR", "g"), ("XMST", "g")), band1[4], spines["QB"])
 
     # ramp row to the mirrors
@@ -536,7 +539,7 @@ def oneshot():
     # mirror gates and the timeout node
     pins["IBIAS"] = join("IBIAS", at(("XMPB", "d"), ("XMPB", "g"), ("XMPT", "g"), ("XMPR", "g"), ("XMPD", "g"), ("XMCL", "g")),
                          band3[0], spines["IBIAS"])
-    join("TIMEOUTB", at(("XMCL", "d"), ("XMQB2", "g")), band3[1])
+    join("TIMEOUTB", at(("XMCL", "d"), ("XMQB2", "g")), band3[1], spines["TIMEOUTB"])
 
     # latch, set path, trigger delay and arm gate
     join("QB", at(("XMQB3", "d"), ("XMQB2", "d"), ("XMQB1", "d"), ("XMQ2", "g"), ("XMON2", "g"),
@@ -549,16 +552,14 @@ def oneshot():
     pins["ARM"] = join("ARM", at(("XMAA1", "g"), ("XMAA3", "g")), band4[1])
     pins["ON"] = join("ON", at(("XMON2", "d"), ("XMON1", "d")), band4[2])
     join("TDB", at(("XMSE2", "g"), ("XMSE5", "g"), ("XMT3P", "d"), ("XMT3N", "d")), band4[2])
-    join("TIMEOUTB", at(("XMQB2", "g"), ("XMC", "d"), ("XMZ", "d"), ("XMQB5", "g", devices["XMQB2"].g.cx)), band4[3])
+    join("TIMEOUTB", at(("XMQB2", "g"), ("XMQB5", "g", devices["XMQB2"].g.cx)), band4[3])
     pins["TRIG"] = join("TRIG", at(("XMSE1", "g"), ("XMSE4", "g"), ("XMT1P", "g"), ("XMT1N", "g")), band4[3])
     join("SETB", at(("XMQ1", "g"), ("XMQ3", "g"), ("XMSE3", "d"), ("XMSE2", "d"), ("XMSE1", "d"), ("XMSE4", "d")),
          band4[4])
-    join("DO", at(("XMC", "g"),), band4[5], spines["DO"])
     join("ARMR", at(("XMSE3", "g"), ("XMSE6", "g"), ("XMAI2", "d"), ("XMAI1", "d")), band4[5])
     pins["READY"] = join("READY", at(("XMQB3", "g"), ("XMQB6", "g", devices["XMQB3"].g.cx), ("XMAA2", "g"), ("XMAA4", "g")), band4[6])
 
     # series nodes above the n-channel half
-    pins["STOP"] = join("STOP", at(("XMZ", "g"),), band5[1], -0.6)
     for net, upper, lower in (("QN3", "XMQB6", "XMQB5"), ("QN2", "XMQB5", "XMQB4"), ("QN1", "XMQ4", "XMQ3"),
                               ("SN2", "XMSE6", "XMSE5"), ("SN1", "XMSE5", "XMSE4"), ("AN1", "XMAA4", "XMAA3")):
         bridge(block, net, devices[upper], devices[lower])
@@ -595,7 +596,7 @@ def oneshot():
     heights["VCTL"].append(37.0)
 
     # spines
-    for net, ys in (("QB", [band1[4], band4[0]]), ("DO", [band1[5], band4[5]]), *heights.items()):
+    for net, ys in (("QB", [band1[4], band4[0]]), ("TIMEOUTB", [band1[1], band3[1]]), *heights.items()):
         block.claim(net, block.wire("met3", [(spines[net], min(ys)), (spines[net], max(ys))])[0])
 
     # ports
