@@ -336,6 +336,20 @@ def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=(), rail=None):
     return devices, strip
 
 
+def matched(block, y, kind, pattern, units, x=0.0, gap=1.8, lvt=False):
+    """Unit devices interdigitated by a pattern such as "DABBAABBAD".
+
+    Each letter names a unit in units, (w, l, nf, drain, gate, source); a dummy
+    is a unit whose terminals share one net. Returns the devices in order.
+    """
+    placed = []
+    for letter in pattern:
+        w, l, nf, drain, gate, source = units[letter]
+        placed.append((letter, transistor(block, x, y, kind, w, l, nf, lvt, d=drain, g=gate, s=source)))
+        x = placed[-1][1].x1 + gap
+    return placed
+
+
 def bridge(block, net, left, right):
     """Join the drain of one device to the source of its right neighbour in the gap between them"""
     x = (left.x1 + right.x0) / 2
@@ -455,19 +469,22 @@ def oneshot():
         ("XMBI2P", 0.84, 0.15, 1, "TON2B", "TON2", "VCTL", inverters[1]),
         ("XMBI1P", 0.84, 0.15, 1, "TON1B", "TON1", "VCTL", inverters[2]),
         ("XMBI0P", 0.84, 0.15, 1, "TON0B", "TON0", "VCTL", inverters[3]),
-        ("XMSR", 4, 0.15, 1, "RAMP", "QB", "RS", switches["XMRR"].x0 + 0.8),
-        ("XMST", 2, 0.15, 1, "TT", "QB", "TS"),
-        ("XMD1", 8, 0.5, 2, "DA", "RAMP", "TT"), ("XMD2", 8, 0.5, 2, "DO", "VTH", "TT")],
-        lvt=("XMD1", "XMD2"))
+        ("XMD1", 8, 0.5, 2, "DA", "RAMP", "TT", switches["XMRR"].x0 + 0.8),
+        ("XMD2", 8, 0.5, 2, "DO", "VTH", "TT"), ("XMST", 2, 0.35, 1, "TT", "QB", "TS"),
+        ("XMSR", 6.72, 0.35, 16, "RAMP", "QB", "RS")],
+        lvt=("XMD1", "XMD2", "XMST", "XMSR"))
     band2, base = lanes(ramp, base2, 4)
 
     # bias mirrors: threshold, ramp, detector tail and timeout pull-up
     base3 = base
     mirrors, mirrors_tap = row(block, base3, "p", [
-        ("XMPB", 2, 0.5, 1, "IBIAS", "IBIAS", "VCTL"), ("XMPT", 2, 0.5, 1, "VTH", "IBIAS", "VCTL"),
+        ("XMPB", 2, 0.5, 1, "IBIAS", "IBIAS", "VCTL"), ("XMPT", 2, 0.5, 1, "TS1", "IBIAS", "VCTL"),
+        ("XMPTC", 0.42, 0.35, 1, "VTH", "VSS", "TS1"),
         ("XMPR", 32, 0.5, 16, "RS", "IBIAS", "VCTL"), ("XMPD", 16, 0.5, 8, "TS", "IBIAS", "VCTL"),
-        ("XMCL", 4, 0.5, 2, "TIMEOUTB", "IBIAS", "VCTL")], x=1.0)
-    band3, base = lanes(mirrors, base3, 2)
+        ("XMCL", 4, 0.5, 2, "TIMEOUTB", "IBIAS", "VCTL")], x=1.0,
+        lvt=("XMPB", "XMPT", "XMPTC", "XMPR", "XMPD", "XMCL"))
+    bridge(block, "TS1", mirrors["XMPT"], mirrors["XMPTC"])
+    band3, base = lanes(mirrors, base3, 3)
 
     # latch, set path, trigger delay and arm gate, p-channel half
     base4 = base
@@ -507,7 +524,7 @@ def oneshot():
         return [(devices[name], *rest) for name, *rest in picks]
 
     # margins: long nets on the left, rails and the threshold node on the right
-    right = max(device.x1 for device in devices.values()) + 2.6
+    right = max(max(device.x1 for device in devices.values()), units[-1].x1) + 2.6
     spines = {"QB": -0.8, "IBIAS": -2.4, "TIMEOUTB": right - 0.8, "VCTL": right, "VTH": right + 0.8,
               "VSS": right + 1.6}
     pins = {}
@@ -523,23 +540,24 @@ def oneshot():
         pins[f"TON{bit}"] = join(f"TON{bit}", at((f"XMS{bit}", "g"), (f"XMBI{bit}N", "g"), (f"XMBI{bit}P", "g")),
                                   band1[0])
         join(f"TON{bit}B", at((f"XMBP{bit}", "g"), (f"XMBI{bit}N", "d"), (f"XMBI{bit}P", "d")), band1[1])
-    join("RAMP", at(("XMRR", "d"), ("XMSR", "d"), ("XMD1", "g")), band1[2])
-    join("DA", at(("XMN1", "d"), ("XMN1", "g"), ("XMN2", "g"), ("XMD1", "d", devices["XMN2"].g.cx)), band1[3])
-    join("DO", at(("XMN2", "d"), ("XMDR", "d"), ("XMD2", "d", devices["XMDR"].x1 + 0.5), ("XMC", "g")), band1[5])
+    join("RAMP", at(("XMRR", "d"), ("XMSR", "d"), ("XMD1", "g", devices["XMRR"].x1 + 0.5)), band1[2])
+    join("DA", at(("XMN1", "d"), ("XMN1", "g"), ("XMN2", "g"), ("XMD1", "d", devices["XMN1"].g.cx)), band1[3])
+    join("DO", at(("XMN2", "d"), ("XMDR", "d"), ("XMD2", "d"), ("XMC", "g")), band1[5])
     pins["STOP"] = join("STOP", at(("XMZ", "g"),), band1[0])
     join("TIMEOUTB", at(("XMC", "d"), ("XMZ", "d")), band1[1], spines["TIMEOUTB"])
     join("QB", at(("XMRR", "g"), ("XMDR", "g"), ("XMSR", "g"), ("XMST", "g")), band1[4], spines["QB"])
 
     # ramp row to the mirrors
-    join("TT", at(("XMST", "d"), ("XMD1", "s"), ("XMD2", "s")), band2[0])
+    join("TT", at(("XMST", "d"), ("XMD1", "s"), ("XMD2", "s", devices["XMD2"].x0 + 0.18)), band2[0])
     join("RS", at(("XMSR", "s"), ("XMPR", "d")), band2[1])
     join("TS", at(("XMST", "s"), ("XMPD", "d")), band2[2])
-    join("VTH", at(("XMD2", "g"), ("XMPT", "d")), band2[3], spines["VTH"])
+    join("VTH", at(("XMD2", "g"), ("XMPTC", "d")), band2[3], spines["VTH"])
 
     # mirror gates and the timeout node
     pins["IBIAS"] = join("IBIAS", at(("XMPB", "d"), ("XMPB", "g"), ("XMPT", "g"), ("XMPR", "g"), ("XMPD", "g"), ("XMCL", "g")),
                          band3[0], spines["IBIAS"])
     join("TIMEOUTB", at(("XMCL", "d"), ("XMQB2", "g")), band3[1], spines["TIMEOUTB"])
+    join("VSS", at(("XMPTC", "g"),), band3[2], spines["VSS"])
 
     # latch, set path, trigger delay and arm gate
     join("QB", at(("XMQB3", "d"), ("XMQB2", "d"), ("XMQB1", "d"), ("XMQ2", "g"), ("XMON2", "g"),
@@ -566,7 +584,7 @@ def oneshot():
 
     # threshold node: last resistor head and the filter capacitor
     head = units[48].b
-    filter_cap = mim(block, head.cx + 3.0, 15.0, 16, 16)
+    filter_cap = mim(block, right + 4.0, 15.0, 16, 16)
     rise = block.via("met1", "met3", head.cx, head.cy)
     for pad in rise:
         block.claim("VTH", pad)
@@ -574,7 +592,7 @@ def oneshot():
     block.claim("VTH", block.box("met4", head.cx, 15.8, filter_cap.top.x0 + 0.5, 16.2))
 
     # rails: every tap strip and the resistor ground to its spine
-    heights = {"VCTL": [band0[0]], "VTH": [16.0, band2[3]], "VSS": []}
+    heights = {"VCTL": [band0[0]], "VTH": [16.0, band2[3]], "VSS": [band3[2]]}
     for rail, strip in (("VSS", caps_tap), ("VSS", switches_tap), ("VSS", latch_n_tap), ("VSS", substrate),
                         ("VSS", ground), ("VCTL", ramp_tap), ("VCTL", mirrors_tap), ("VCTL", latch_p_tap)):
         block.claim(rail, block.box("met1", strip.x1 - 0.1, strip.y0, spines[rail] + 0.3, strip.y1))
@@ -584,7 +602,7 @@ def oneshot():
 
     # filter capacitor to ground, bias capacitor to VCTL through met2 under the other spines
     block.claim("VSS", block.box("met3", spines["VSS"], 24.0, filter_cap.bottom.x0 + 0.5, 24.6))
-    bias_cap = mim(block, head.cx + 3.0, 36.0, 32, 32)
+    bias_cap = mim(block, right + 4.0, 36.0, 32, 32)
     block.claim("IBIAS", block.box("met4", pins["IBIAS"].x1 - 0.4, pins["IBIAS"].y0, bias_cap.top.x0 + 0.5,
                                    pins["IBIAS"].y1))
     tab = bias_cap.bottom.x0 - 1.0
@@ -609,7 +627,8 @@ def oneshot():
 def reference():
     """Beta-multiplier current reference"""
     block = Block("reference")
-    spines = {"VSS": -0.8, "VCTL": -1.6, "VN": -2.4, "VP": -3.2, "SU": -4.0, "RC": -4.8, "RB": -5.6, "READY": -6.4}
+    names = ["VSS", "VCTL", "VN", "VP", "SU", "RC", "RB", "READY", "VS", "LOW", "IBOS"]
+    spines = {net: -0.8 - 0.8 * k for k, net in enumerate(names)}
     heights = {net: [] for net in spines}
     pins = {}
 
@@ -624,10 +643,10 @@ def reference():
             block.claim(net, pad)
         heights[net].append(strip.cy)
 
-    # resistor string: 45 units between dummies, VCTL at the first top head, VR at the last bottom head
-    units = [resistor(block, 1.0 + i * RES_PITCH, 0.0, 10) for i in range(47)]
+    # resistor string: 42 units between dummies, VCTL at the first top head, VR at the last
+    units = [resistor(block, 1.0 + i * RES_PITCH, 0.0, 10) for i in range(44)]
     resistor_implant(block, units[0].x0, 0.0, units[-1].x1, units[0].y1)
-    for i in range(1, 45):
+    for i in range(1, 42):
         head = "a" if i % 2 else "b"
         left, right = getattr(units[i], head), getattr(units[i + 1], head)
         block.claim(f"R{i}", block.box("met1", left.x0, left.cy - 0.25, right.x1, left.cy + 0.25))
@@ -647,8 +666,8 @@ def reference():
     for k, x in enumerate(left_x + right_x):
         name = "DUMMY_L" if k == 0 else "DUMMY_R" if k == 9 else f"XMP2_{k}"
         nets = ("VR", "VR", "VR") if name.startswith("DUMMY") else ("VN", "VP", "VR")
-        pair[name] = transistor(block, x, base, "p", 24, 2, 2, d=nets[0], g=nets[1], s=nets[2])
-    pair["XMP1"] = transistor(block, middle_x, base, "p", 24, 2, 2, d="VP", g="VP", s="VCTL")
+        pair[name] = transistor(block, x, base, "p", 24, 2, 2, lvt=True, d=nets[0], g=nets[1], s=nets[2])
+    pair["XMP1"] = transistor(block, middle_x, base, "p", 24, 2, 2, lvt=True, d="VP", g="VP", s="VCTL")
     wells = {}
     for side, xs, net in (("left", left_x, "VR"), ("middle", [middle_x], "VCTL"), ("right", right_x, "VR")):
         x0, x1 = xs[0] - 0.3, xs[-1] + 4.87 + 0.3
@@ -664,10 +683,10 @@ def reference():
             stub = device.stubs["s"][0]
             block.claim("VR", block.box("met1", stub.x0, stub.y1 - 0.1, stub.x1, device.g.y1))
             block.claim("VR", block.box("met1", stub.x0, device.g.y0, device.g.x0 + 0.1, device.g.y1))
+
     # string ends: VR head to both outer wells, VCTL head and the middle well to VCTL
     band0 = [15.6, 16.4, 17.2]
-    vctl_head, vr_head = units[1].b, units[45].a
-    points = []
+    vctl_head, vr_head = units[1].b, units[42].b
     for net, head in (("VR", vr_head), ("VCTL", vctl_head)):
         for pad in block.via("met1", "met3", head.cx, head.cy):
             block.claim(net, pad)
@@ -683,84 +702,114 @@ def reference():
     heights["VCTL"].append(band0[2])
     trunk(block, "VCTL", points["VCTL"] + [(spines["VCTL"], band0[2])], band0[2])
 
-    # core mirror: n-channel side, and the comparator's bias outputs
-    band1, base = lanes(pair, 19.5, 3)
-    join("VP", [(device, "g") for device in pair.values() if device.nets["g"] == "VP"] + [(pair["XMP1"], "d", pair["XMP1"].g.cx)],
-         band1[0])
+    # n-channel mirror and the bias outputs
+    band1, base = lanes(pair, 19.5, 4)
+    join("VP", [(device, "g") for device in pair.values() if device.nets["g"] == "VP"] +
+         [(pair["XMP1"], "d", pair["XMP1"].g.cx)], band1[0])
     mirror, mirror_tap = row(block, base, "n", [
         ("XMN1", 2, 10, 1, "VN", "VN", "VSS"), ("XMN2", 2, 10, 1, "VP", "VN", "VSS"),
-        ("XMOC1", 2, 10, 1, "IBCMP", "VN", "VSS"), ("XMOC2", 2, 10, 1, "IBCMP", "VN", "VSS")], x=1.0)
+        ("XMOC1", 2, 10, 1, "IBCMP", "VN", "VSS"), ("XMOC2", 2, 10, 1, "IBCMP", "VN", "VSS"),
+        ("XMOS1", 2, 10, 1, "IBOS", "VN", "VSS"), ("XMOS2", 2, 10, 1, "IBOS", "VN", "VSS")], x=1.0)
     rail("VSS", mirror_tap)
     join("VP", [(mirror["XMN2"], "d")], band1[0])
-    join("VN", [(mirror["XMN1"], "d"), (mirror["XMN1"], "g"), (mirror["XMN2"], "g"), (mirror["XMOC1"], "g"),
-                (mirror["XMOC2"], "g")], band1[1])
+    join("VN", [(mirror["XMN1"], "d"), (mirror["XMN1"], "g")] +
+         [(mirror[name], "g") for name in ("XMN2", "XMOC1", "XMOC2", "XMOS1", "XMOS2")], band1[1])
     pins["IBCMP"] = join("IBCMP", [(mirror["XMOC1"], "d"), (mirror["XMOC2"], "d")], band1[2])
+    pins["IBOS"] = join("IBOS", [(mirror["XMOS1"], "d"), (mirror["XMOS2"], "d")], band1[3], spine=False)
 
-    # one-shot bias output, start-up sense and READY's n-channel devices
-    band2, base = lanes(mirror, base, 7)
+    # supply sense: a unit sink, and a quarter unit of four in series for hysteresis
+    band2, base = lanes(mirror, base, 3)
     sense, sense_tap = row(block, base, "n", [
-        ("XMOS1", 2, 10, 1, "IBOS", "VN", "VSS"), ("XMOS2", 2, 10, 1, "IBOS", "VN", "VSS"),
-        ("XMSD", 2, 10, 1, "SU", "VN", "VSS"), ("XMST", 1, 2, 1, "VP", "SU", "VSS"),
-        ("XMRR", 0.42, 1, 1, "RC", "SU", "VSS"), ("XMI1N", 0.42, 4, 1, "RB", "RC", "VSS"),
-        ("XMI2N", 0.42, 0.15, 1, "READY", "RB", "VSS"), ("XMRD", 2, 0.15, 1, "READY", "SU", "VSS")], x=1.0)
+        ("XMVH", 0.42, 1, 1, "VQ4", "LOW", "VSS"), ("XMVQ4", 2, 10, 1, "VQ3", "VN", "VQ4"),
+        ("XMVQ3", 2, 10, 1, "VQ2", "VN", "VQ3"), ("XMVQ2", 2, 10, 1, "VQ1", "VN", "VQ2"),
+        ("XMVQ1", 2, 10, 1, "VS", "VN", "VQ1"), ("XMVN", 2, 10, 1, "VS", "VN", "VSS")], x=1.0)
     rail("VSS", sense_tap)
-    join("VN", [(sense["XMOS1"], "g"), (sense["XMOS2"], "g"), (sense["XMSD"], "g")], band2[0])
-    pins["IBOS"] = join("IBOS", [(sense["XMOS1"], "d"), (sense["XMOS2"], "d")], band2[1])
-    join("SU", [(sense["XMSD"], "d"), (sense["XMST"], "g"), (sense["XMRR"], "g"), (sense["XMRD"], "g")], band2[2])
-    join("VP", [(sense["XMST"], "d")], band2[3])
-    join("RC", [(sense["XMRR"], "d"), (sense["XMI1N"], "g")], band2[4])
-    join("RB", [(sense["XMI1N"], "d"), (sense["XMI2N"], "g")], band2[5])
-    join("READY", [(sense["XMI2N"], "d"), (sense["XMRD"], "d")], band2[6])
+    for left, right, net in (("XMVH", "XMVQ4", "VQ4"), ("XMVQ4", "XMVQ3", "VQ3"), ("XMVQ3", "XMVQ2", "VQ2"),
+                             ("XMVQ2", "XMVQ1", "VQ1")):
+        bridge(block, net, sense[left], sense[right])
+    join("VN", [(sense[name], "g") for name in ("XMVQ4", "XMVQ3", "XMVQ2", "XMVQ1", "XMVN")], band2[0])
+    join("VS", [(sense["XMVQ1"], "d"), (sense["XMVN"], "d")], band2[1])
+    join("LOW", [(sense["XMVH"], "g")], band2[2])
+
+    # start-up sense and the READY delay's n-channel side
+    band3, base = lanes(sense, base, 8)
+    delay_n, delay_n_tap = row(block, base, "n", [
+        ("XMSD", 2, 10, 1, "SU", "VN", "VSS"), ("XMST", 1, 2, 1, "VP", "SU", "VSS"),
+        ("XMRR", 0.42, 1, 1, "RC", "SU", "VSS"), ("XMI1S", 0.42, 4, 1, "NB", "VS", "VSS"),
+        ("XMI1N", 0.42, 4, 1, "RB", "RC", "NB"), ("XMI2N", 0.42, 0.15, 1, "READY", "RB", "VSS"),
+        ("XMRD", 2, 0.15, 1, "READY", "SU", "VSS"), ("XMVIN", 0.42, 4, 1, "LOW", "VS", "VSS"),
+        ("XMRV", 0.42, 1, 1, "RC", "LOW", "VSS"), ("XMRL", 2, 0.15, 1, "READY", "LOW", "VSS")], x=1.0)
+    rail("VSS", delay_n_tap)
+    bridge(block, "NB", delay_n["XMI1S"], delay_n["XMI1N"])
+    join("VN", [(delay_n["XMSD"], "g")], band3[0])
+    join("SU", [(delay_n["XMSD"], "d"), (delay_n["XMST"], "g"), (delay_n["XMRR"], "g"), (delay_n["XMRD"], "g")],
+         band3[1])
+    join("VP", [(delay_n["XMST"], "d")], band3[2])
+    rc_lane = join("RC", [(delay_n["XMRR"], "d"), (delay_n["XMI1N"], "g"), (delay_n["XMRV"], "d")], band3[3])
+    join("RB", [(delay_n["XMI1N"], "d"), (delay_n["XMI2N"], "g")], band3[4])
+    join("READY", [(delay_n["XMI2N"], "d"), (delay_n["XMRD"], "d"), (delay_n["XMRL"], "d")], band3[5])
+    join("VS", [(delay_n["XMI1S"], "g"), (delay_n["XMVIN"], "g")], band3[6])
+    join("LOW", [(delay_n["XMVIN"], "d"), (delay_n["XMRV"], "g"), (delay_n["XMRL"], "g")], band3[7])
 
     # start-up pull-up chain, gates at VSS
-    band3, base = lanes(sense, base, 1)
+    band4, base = lanes(delay_n, base, 1)
     chain1, chain1_tap = row(block, base, "p", [
         ("XMSU1", 1, 20, 1, "SU1", "VSS", "VCTL"), ("XMSU2", 1, 20, 1, "SU2", "VSS", "SU1"),
         ("XMSU3", 1, 20, 1, "SU3", "VSS", "SU2")], x=1.0)
     bridge(block, "SU1", chain1["XMSU1"], chain1["XMSU2"])
     bridge(block, "SU2", chain1["XMSU2"], chain1["XMSU3"])
-    join("VSS", [(device, "g") for device in chain1.values()], band3[0])
-    band4, base = lanes(chain1, base, 2)
+    join("VSS", [(device, "g") for device in chain1.values()], band4[0])
+    band5, base = lanes(chain1, base, 2)
     chain2, chain2_tap = row(block, base, "p", [
         ("XMSU4", 1, 20, 1, "SU4", "VSS", "SU3"), ("XMSU5", 1, 20, 1, "SU5", "VSS", "SU4"),
         ("XMSU6", 1, 20, 1, "SU", "VSS", "SU5")], x=1.0)
     bridge(block, "SU4", chain2["XMSU4"], chain2["XMSU5"])
     bridge(block, "SU5", chain2["XMSU5"], chain2["XMSU6"])
-    join("SU3", [(chain1["XMSU3"], "d"), (chain2["XMSU4"], "s")], band4[0], spine=False)
-    join("VSS", [(device, "g") for device in chain2.values()], band4[1])
+    join("SU3", [(chain1["XMSU3"], "d"), (chain2["XMSU4"], "s")], band5[0], spine=False)
+    join("VSS", [(device, "g") for device in chain2.values()], band5[1])
 
-    # READY delay: charging device, inverters and the latch back
-    band5, base = lanes(chain2, base, 4)
-    ready, ready_tap = row(block, base, "p", [
-        ("XMRC", 1.5, 4, 1, "RC", "VP", "VCTL"), ("XMI1P", 0.42, 2, 1, "RB", "RC", "VCTL"),
-        ("XMFB", 0.42, 0.5, 1, "RC", "RB", "VCTL"), ("XMI2P", 0.84, 0.15, 1, "READY", "RB", "VCTL")], x=1.0)
-    join("SU", [(chain2["XMSU6"], "d")], band5[0])
-    join("VP", [(ready["XMRC"], "g")], band5[1])
-    rc_lane = join("RC", [(ready["XMRC"], "d"), (ready["XMI1P"], "g"), (ready["XMFB"], "d")], band5[2])
-    join("RB", [(ready["XMI1P"], "d"), (ready["XMFB"], "g"), (ready["XMI2P"], "g")], band5[3])
-    band6, top = lanes(ready, base, 3)
-    pins["READY"] = join("READY", [(ready["XMI2P"], "d")], band6[0])
-    for strip in (chain1_tap, chain2_tap, ready_tap):
+    # READY delay's p-channel side and the supply sense load
+    band6, base = lanes(chain2, base, 7)
+    delay_p, delay_p_tap = row(block, base, "p", [
+        ("XMRC", 4, 4, 1, "RC", "VP", "VCTL"), ("XMI1P", 0.42, 2, 1, "RB", "RC", "VCTL"),
+        ("XMI1Q", 0.42, 2, 1, "RB", "VS", "VCTL"), ("XMFB", 0.42, 0.5, 1, "RC", "RB", "VCTL"),
+        ("XMI2P", 0.84, 0.15, 1, "READY", "RB", "VCTL"), ("XMVP", 8, 10, 4, "VS", "VSS", "VCTL"),
+        ("XMVIP", 0.42, 2, 1, "LOW", "VS", "VCTL")], x=1.0, lvt=("XMRC", "XMI1Q", "XMVIP"))
+    join("SU", [(chain2["XMSU6"], "d")], band6[0])
+    join("VP", [(delay_p["XMRC"], "g")], band6[1])
+    join("RC", [(delay_p["XMRC"], "d"), (delay_p["XMI1P"], "g"), (delay_p["XMFB"], "d")], band6[2])
+    join("RB", [(delay_p["XMI1P"], "d"), (delay_p["XMI1Q"], "d"), (delay_p["XMFB"], "g"), (delay_p["XMI2P"], "g")],
+         band6[3])
+    join("VS", [(delay_p["XMI1Q"], "g"), (delay_p["XMVP"], "d"), (delay_p["XMVIP"], "g")], band6[4])
+    join("LOW", [(delay_p["XMVIP"], "d")], band6[5])
+    join("VSS", [(delay_p["XMVP"], "g")], band6[6])
+    band7, top = lanes(delay_p, base, 3)
+    pins["READY"] = join("READY", [(delay_p["XMI2P"], "d")], band7[0])
+    for strip in (chain1_tap, chain2_tap, delay_p_tap):
         rail("VCTL", strip)
-    block.box("nwell", chain1_tap.x0 - 0.4, chain1_tap.y0 - 0.3, chain1_tap.x1 + 0.4, band6[0] - 0.6)
+    block.box("nwell", chain1_tap.x0 - 0.4, chain1_tap.y0 - 0.3, max(chain1_tap.x1, delay_p_tap.x1) + 0.4,
+              band7[0] - 0.6)
 
-    # start-up coupling capacitor and READY delay capacitor
-    coupling = mim(block, 22.0, band5[-1] + 1.0, 10, 10)
-    delay = mim(block, 36.0, band5[-1] + 1.0, 12, 12)
-    heights["VCTL"].append(band6[1])
-    block.claim("VCTL", block.wire("met4", [(spines["VCTL"], band6[1]), (coupling.top.x0 + 0.5, band6[1])])[0])
-    for pad in block.via("met3", "met4", spines["VCTL"], band6[1]):
-        block.claim("VCTL", pad)
-    tab_x = coupling.bottom.x0 + 4.0
-    block.claim("SU", block.box("met3", tab_x - 0.3, band5[0] - 0.3, tab_x + 0.3, coupling.bottom.y0 + 0.5))
-    for pad in block.via("met3", "met4", tab_x, band5[0]):
-        block.claim("SU", pad)
-    block.claim("RC", block.box("met4", rc_lane.x1 - 0.4, band5[2] - 0.2, delay.top.x0 + 0.6, band5[2] + 0.2))
-    block.claim("RC", block.box("met4", delay.top.x0, band5[2] - 0.2, delay.top.x0 + 0.6, delay.top.y0 + 0.5))
-    tab_x = delay.bottom.x1 - 2.0
-    block.claim("VSS", block.box("met3", tab_x - 0.3, band4[1] - 0.3, tab_x + 0.3, delay.bottom.y0 + 0.5))
-    for pad in block.via("met3", "met4", tab_x, band4[1]):
+    # READY delay capacitor beside the n-channel rows, start-up coupling capacitor beside the chain
+    right = max(device.x1 for group in (pair, mirror, sense, delay_n, chain1, chain2, delay_p)
+                for device in group.values()) + 1.0
+    delay = mim(block, right + 3.0, band3[3] - 6.0, 12, 12)
+    block.claim("RC", block.box("met4", rc_lane.x1 - 0.4, band3[3] - 0.2, delay.top.x0 + 0.6, band3[3] + 0.2))
+    block.claim("VSS", block.box("met1", delay_n_tap.x1 - 0.1, delay_n_tap.y0, right + 1.0, delay_n_tap.y1))
+    for pad in block.via("met1", "met3", right + 1.0, delay_n_tap.cy):
         block.claim("VSS", pad)
+    block.claim("VSS", block.box("met3", right + 0.75, delay_n_tap.cy - 0.25, delay.bottom.x0 + 0.5,
+                                 delay_n_tap.cy + 0.25))
+    coupling = mim(block, right + 3.0, band6[0] + 1.0, 10, 10)
+    block.claim("SU", block.box("met4", spines["SU"], band6[0] - 0.2, right + 3.5, band6[0] + 0.2))
+    block.claim("SU", block.box("met3", right + 3.2, band6[0] - 0.3, right + 3.8, coupling.bottom.y0 + 0.5))
+    for pad in block.via("met3", "met4", right + 3.5, band6[0]):
+        block.claim("SU", pad)
+    block.claim("VCTL", block.box("met1", delay_p_tap.x1 - 0.1, delay_p_tap.y0, right + 1.0, delay_p_tap.y1))
+    for pad in block.via("met1", "met4", right + 1.0, delay_p_tap.cy):
+        block.claim("VCTL", pad)
+    block.claim("VCTL", block.box("met4", right + 0.75, delay_p_tap.cy - 0.25, coupling.top.x0 + 0.5,
+                                  delay_p_tap.cy + 0.25))
 
     # spines and ports
     for net, x in spines.items():
