@@ -12,7 +12,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
+    "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20), "polyres": (66, 13),
     "capm": (89, 44),
 }
 PIN_DATATYPE = 5
@@ -172,7 +172,8 @@ class Device:
 def mos(block, x, y, kind, w, l, nf=1, lvt=False, flip=False):
     """Transistor with vertical gate fingers, tied by a poly bar beside the diffusion.
 
-    The lower-left corner of the diffusion is at (x, y). Each source and drain
+    The lower-left corner of the diffusion is at (x, y), and lvt is False, True
+    or "hvt" for the threshold implant. Each source and drain
     strip carries one contact column and a met1 strip to two met2 tracks on the
     far side from the gate bar, drains nearer the diffusion. The bar lies above
     the diffusion, or below it with flip.
@@ -188,7 +189,7 @@ def mos(block, x, y, kind, w, l, nf=1, lvt=False, flip=False):
     box("diff", x, 0, x + length, finger)
     box("nsdm" if kind == "n" else "psdm", x - 0.125, -0.125, x + length + 0.125, finger + 0.125)
     if lvt:
-        box("lvtn", x - 0.18, -0.18, x + length + 0.18, finger + 0.18)
+        box("hvtp" if lvt == "hvt" else "lvtn", x - 0.18, -0.18, x + length + 0.18, finger + 0.18)
 
     # gates and the bar that joins them
     bar = finger + BAR_GAP
@@ -322,7 +323,8 @@ def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=(), rail=None):
     for entry in entries:
         name, w, l, nf, drain, gate, source = entry[:7]
         x = entry[7] if len(entry) > 7 else x
-        devices[name] = transistor(block, x, y, kind, w, l, nf, lvt=name in lvt, d=drain, g=gate, s=source)
+        vt = lvt.get(name, False) if isinstance(lvt, dict) else name in lvt
+        devices[name] = transistor(block, x, y, kind, w, l, nf, lvt=vt, d=drain, g=gate, s=source)
         x = devices[name].x1 + gap
     x0 = min(device.x0 for device in devices.values()) - 0.6
     x1 = max(device.x1 for device in devices.values()) + 0.6
@@ -471,7 +473,7 @@ def oneshot():
         ("XMBI0P", 0.84, 0.15, 1, "TON0B", "TON0", "VCTL", inverters[3]),
         ("XMD1", 8, 0.5, 2, "DA", "RAMP", "TT", switches["XMRR"].x0 + 0.8),
         ("XMD2", 8, 0.5, 2, "DO", "VTH", "TT"), ("XMST", 2, 0.35, 1, "TT", "QB", "TS"),
-        ("XMSR", 6.72, 0.35, 16, "RAMP", "QB", "RS")],
+        ("XMSR", 6.72, 0.5, 16, "RAMP", "QB", "RS")],
         lvt=("XMD1", "XMD2", "XMST", "XMSR"))
     band2, base = lanes(ramp, base2, 4)
 
@@ -479,7 +481,7 @@ def oneshot():
     base3 = base
     mirrors, mirrors_tap = row(block, base3, "p", [
         ("XMPB", 2, 0.5, 1, "IBIAS", "IBIAS", "VCTL"), ("XMPT", 2, 0.5, 1, "TS1", "IBIAS", "VCTL"),
-        ("XMPTC", 0.42, 0.35, 1, "VTH", "VSS", "TS1"),
+        ("XMPTC", 0.42, 0.5, 1, "VTH", "VSS", "TS1"),
         ("XMPR", 32, 0.5, 16, "RS", "IBIAS", "VCTL"), ("XMPD", 16, 0.5, 8, "TS", "IBIAS", "VCTL"),
         ("XMCL", 4, 0.5, 2, "TIMEOUTB", "IBIAS", "VCTL")], x=1.0,
         lvt=("XMPB", "XMPT", "XMPTC", "XMPR", "XMPD", "XMCL"))
