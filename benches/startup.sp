@@ -8,7 +8,7 @@ vbattery battery 0 pwl(0 0 5u {vdd})
 .include tank.inc
 .include pins.inc
 
-.save v(battery) v(vctl) v(xdut.on) v(xdut.xref.vr)
+.save v(battery) v(vctl) v(xdut.on) v(xdut.xref.vr) v(xdut.ready)
 .tran 0.2n 12.5u
 
 * reference current from its resistor string, settled within 5 percent of its final value
@@ -21,9 +21,12 @@ let final = string[length(string)-1]
 let error = abs(string/final - 1)
 meas tran settle when error=0.05 fall=last
 meas tran first_drain when v(xdut.on)=$&half rise=1
+meas tran ready when v(xdut.ready)=$&half rise=1
 let reference_settle = settle*1e6
 let first_drain_time = first_drain*1e6
+let ready_time = ready*1e6
 echo "reference_settle_us = $&reference_settle"
+echo "ready_us = $&ready_time"
 echo "first_drain_us = $&first_drain_time"
 .endc
 

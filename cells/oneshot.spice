@@ -3,11 +3,14 @@
 .subckt oneshot VCTL VSS TRIG ARM READY TON0 TON1 TON2 TON3 IBIAS STOP ON
 
 * bias from the reference
-XMPB IBIAS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit device of every mirror below
+XMPB IBIAS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit device of every mirror below, lvt keeps IBIAS clear of the reference's sinks
 XCBP IBIAS VCTL sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF holds the bias against the switched ramp mirror
 
 * threshold: reference current through a matched string
-XMPT VTH IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit
+XMPT TS1 IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit
+* One finger of XMSR, always on, so this unit and the ramp units see the same drain
+* voltage at every supply and corner.
+XMPTC VTH VSS TS1 VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCTH VTH VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ filters the switching kick, 130 ns
 XRT1 VTH RT1 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.69 l=10
@@ -61,24 +64,24 @@ XRT48 RT47 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10
 * ramp current, switched at the drain
 * The switch's gate goes to VSS, so while on it sits in saturation and holds the
 * mirror drains, which keeps the kick on IBIAS small.
-XMSR RAMP QB RS VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch and cascode
+XMSR RAMP QB RS VCTL sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 nf=16 ad=0.9744 as=1.0962 pd=4.64 ps=6.06  $ switch and cascode, a finger for each ramp unit
 * sixteen units against the threshold's one, so 1 ns per code step
-XMPR1 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR2 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR3 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR4 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR5 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR6 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR7 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR8 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR9 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR10 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR11 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR12 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR13 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR14 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR15 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR16 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR1 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR2 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR3 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR4 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR5 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR6 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR7 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR8 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR9 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR10 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR11 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR12 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR13 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR14 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR15 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR16 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR RAMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears the ramp between drains
 
 * ramp capacitors, one unit fixed plus the node's own, and 1 2 4 8 switched
@@ -121,15 +124,15 @@ XMBP3 B3 TON3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * threshold detector, enabled while firing
 * tail: eight units, switched at the drain like the ramp
-XMPD1 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD2 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD3 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD4 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD5 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD6 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD7 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD8 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMST TT QB TS VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD1 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD2 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD3 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD4 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD5 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD6 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD7 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD8 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMST TT QB TS VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD1 DA RAMP TT VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low threshold leaves the tail headroom at 1.4 V
 XMD2 DO VTH TT VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN1 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for gain
@@ -139,8 +142,8 @@ XMDR DO QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 * second stage: pulls TIMEOUTB low once the pair has switched
 * Its load draws no current while idle because DO is held low.
 XMC TIMEOUTB DO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCL1 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two units, 2 uA pull-up
-XMCL2 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCL1 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two units, 2 uA pull-up
+XMCL2 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * end the pulse early at zero coil current
 * STOP from the half-bridge shares the timeout node, so either ends the pulse.

@@ -2,7 +2,7 @@
 
 .subckt reference VCTL VSS IBCMP IBOS READY
 
-* Set the current with 45 resistor units
+* Set the current with 42 resistor units
 XR1 VCTL R1 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.69 l=10
@@ -44,21 +44,18 @@ XR38 R37 R38 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XR39 R38 R39 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XR40 R39 R40 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XR41 R40 R41 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-XR42 R41 R42 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-XR43 R42 R43 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-XR44 R43 R44 VSS sky130_fd_pr__res_high_po w=0.69 l=10
-XR45 R44 VR VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XR42 R41 VR VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
 * Compare the 1:8 weak-inversion pair
-XMP1 VP VP VCTL VCTL sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 24 x 2 um per unit for matching
-XMP2A VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ bulk on source, no body effect
-XMP2B VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2C VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2D VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2E VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2F VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2G VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMP2H VN VP VR VR sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP1 VP VP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ lvt runs the core down to about 0.9 V, 24 x 2 um per unit for matching
+XMP2A VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ bulk on source, no body effect
+XMP2B VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2C VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2D VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2E VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2F VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2G VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP2H VN VP VR VR sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Mirror the core current
 XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong inversion, long L for matching
@@ -84,14 +81,47 @@ XMSD SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4
 XMST VP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in operation with SU near 0 V
 
 * Delay READY after start-up
-XMRC RC VP VCTL VCTL sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 35 nA at tt
+XMRC RC VP VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRR RC SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ restarts the delay while SU is high
 XCR RC VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMI1N RB RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long devices limit the crowbar current
+* RB is NAND of RC and VS, so READY also needs the supply. VS is the detector's
+* output below, and it stays low through the whole ramp up to the threshold, where a
+* level restored by an inverter would not yet be valid.
+XMI1N RB RC NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long devices limit the crowbar current
+XMI1S NB VS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1P RB RC VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI1Q RB VS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low threshold holds RB high from about 0.2 V
 XMFB RC RB VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latches RC high, single clean edge
 XMI2N READY RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P READY RB VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRD READY SU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds READY low during the ramp
+
+* Hold the delay until the supply has passed a PMOS threshold
+* XMVP carries the sink current once VCTL reaches its source-gate voltage at about
+* the core current, 1.09 to 1.19 V over the corners on a slow ramp. The long PMOS
+* works in moderate inversion, where a corner's higher current offsets its lower
+* threshold.
+XMVP1 VS VSS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVP2 VS VSS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVP3 VS VSS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVP4 VS VSS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVN VS VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Add a quarter unit below the threshold for hysteresis
+XMVQ1 VS VN VQ1 VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVQ2 VQ1 VN VQ2 VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVQ3 VQ2 VN VQ3 VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVQ4 VQ3 VN VQ4 VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVH VQ4 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Restart the delay while the supply is low
+XMVIN LOW VS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVIP LOW VS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low threshold keeps LOW high from about 0.2 V
+XMRV RC LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hold READY low below the threshold
+* At ff_hot the wide core PMOS leak VN up with the supply, so SU falls and XMRD lets
+* go of READY below 0.4 V, where the rest of the READY path only leaks.
+XMRL READY LOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends reference
