@@ -1,7 +1,5 @@
 STRAYCOILCHARGER one-shot on-time over the code
 
-.include ../cells/straycoilcharger.spice
-
 * battery, VCTL and VBAT tied at the pin
 vbattery battery 0 {vdd}
 rbattery battery vbat 1

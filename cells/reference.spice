@@ -98,7 +98,7 @@ XMRD READY SU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * Hold the delay until the supply has passed a PMOS threshold
 * XMVP carries the sink current once VCTL reaches its source-gate voltage at about
-* the core current, 1.09 to 1.19 V over the corners on a slow ramp. The long PMOS
+* the core current, 1.09 to 1.18 V over the corners on a slow ramp. The long PMOS
 * works in moderate inversion, where a corner's higher current offsets its lower
 * threshold.
 XMVP1 VS VSS VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -19,7 +19,7 @@ On-time spread of the MIM timing capacitor
    With MIM timing capacitors the on-time at code 7 was 1.30 times its tt value at ss_cold and 0.69 times at ff_hot, because the resistor and MIM corners move together. The timing capacitors are now NMOS gate oxide to VCTL, in strong inversion over the ramp's 0 to 0.3 V, which follows no capacitor corner. The spread at code 7 came down to 1.17 and 0.77 on the first-cut deck. The one-shot bench, which triggers through the comparator's output inverters and loads ON with the half-bridge, read 1.21 and 0.79 for the same circuit.
 
 On-time stretched at low supply
-   At ss_cold the on-time at code 7 grew from 12.5 ns at 1.4 V to 13.2 ns at 1.2 V and 14.8 ns at 1.1 V. The switch in the ramp path was a regular PMOS with its gate at VSS, so it held the ramp mirror's drains about 0.85 V above the ramp, while the threshold unit had no such device. A replica of one switch finger in the threshold path alone brought code 7 at 1.1 V to 13.7 ns but left codes 14 and 15 stuck at 34 ns. The bias diode, also regular, held IBIAS near 0.25 V at 1.1 V, where the reference's output sinks leave saturation, and the threshold voltage fell by almost a third. The tail switch of the detector pinned the tail's drains the same way. Every mirror unit and the two switches are now pfet_01v8_lvt, and the threshold unit drives its string through one finger of the ramp switch, so both mirrors see the same drain voltage. At ss_cold the on-time at code 7 is now 11.8 ns at 1.4 V and 12.9 ns at 1.1 V, and the spread at code 7 against tt is 1.20 at ss_cold and 0.83 at ff_hot.
+   At ss_cold the on-time at code 7 grew from 12.5 ns at 1.4 V to 13.2 ns at 1.2 V and 14.8 ns at 1.1 V. The switch in the ramp path was a regular PMOS with its gate at VSS, so it held the ramp mirror's drains about 0.85 V above the ramp, while the threshold unit had no such device. A replica of one switch finger in the threshold path alone brought code 7 at 1.1 V to 13.7 ns but left codes 14 and 15 stuck at 34 ns. The bias diode, also regular, held IBIAS near 0.25 V at 1.1 V, where the reference's output sinks leave saturation, and the threshold voltage fell by almost a third. The tail switch of the detector pinned the tail's drains the same way. Every mirror unit and the two switches are now pfet_01v8_lvt, and the threshold unit drives its string through one finger of the ramp switch, so both mirrors see the same drain voltage. At ss_cold the on-time at code 7 is now 11.8 ns at 1.4 V and 12.9 ns at 1.1 V, and the spread at code 7 against tt is 1.20 at ss_cold and 0.83 at ff_hot. Mirror units of l = 1 um with an lvt second stage held ss_cold to 11.8 ns at 1.05 V, but the on-time at tt then fell by 7% at 1.05 V and every on-time at tt came out 0.6 ns shorter than the codes were tuned for, so that version was not kept. Below about 1.25 V at ss_cold the on-time at code 7 still leaves the 25% window, which stays open.
 
 History in the low codes
    An open code switch left its capacitor floating, and its charge leaked into the ramp through the switch. Unused capacitors are now parked at VSS by a second switch driven from the inverted code bit. The low codes still differ by up to 0.7 ns between the first and the second pulse after READY, and the codes in use (5 to 7) do not.
@@ -46,7 +46,7 @@ READY floating up at low supply
    Below about 0.5 V of supply, READY floated to 40% of VCTL at ff_hot. An NMOS driven by the start-up node now holds READY low during the ramp.
 
 READY released by a timer alone
-   On a 1 ms battery ramp READY rose at VCTL = 0.925 V at ss_cold and 0.73 V at ff_hot, where the reference at ss_cold still ran at about a tenth of its final current. The delay now also waits for a supply detector: a long regular PMOS with its gate at VSS against a sink of one core unit (plus a quarter unit while the supply is low, for hysteresis). READY rises at 1.19 V at ss_cold, 1.15 V at tt and 1.09 V at ff_hot on the 1 ms ramp.
+   On a 1 ms battery ramp READY rose at VCTL = 0.925 V at ss_cold and 0.73 V at ff_hot, where the reference at ss_cold still ran at about a tenth of its final current. The delay now also waits for a supply detector: a long regular PMOS with its gate at VSS against a sink of one core unit (plus a quarter unit while the supply is low, for hysteresis). READY rises at 1.18 V at ss_cold, 1.14 V at tt and 1.09 V at ff_hot on the 1 ms ramp.
 
 Reference core out of headroom below 1.13 V
    The 1:8 pair was regular pfet_01v8, which needs 1.04 V of source-gate voltage at ss_cold. The core current was within 5% of its value at the corner's supply only above about 1.13 V at ss_cold and 1.10 V at tt, so no detector threshold fitted between the reference's own limit and the 1.3 V battery over the corners. The pair and the delay's mirror are now pfet_01v8_lvt, and 42 resistor units instead of 45 restore the current (0.420 uA at ss_cold, 0.510 uA at tt, 0.644 uA at ff_hot). The core is within 5% of its 1.4 V value down to 1.05 V at ss_cold. Note that the lvt pair moves the current by about 5% between 1.4 and 1.8 V, against 1% before, through the drain voltage of the eight-unit device.
