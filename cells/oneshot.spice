@@ -10,7 +10,7 @@ XCBP IBIAS VCTL sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF holds the bias agai
 XMPT TS1 IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit
 * One finger of XMSR, always on, so this unit and the ramp units see the same drain
 * voltage at every supply and corner.
-XMPTC VTH VSS TS1 VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTC VTH VSS TS1 VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCTH VTH VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ filters the switching kick, 130 ns
 XRT1 VTH RT1 VSS sky130_fd_pr__res_high_po w=0.69 l=10
 XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.69 l=10
@@ -64,7 +64,7 @@ XRT48 RT47 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10
 * ramp current, switched at the drain
 * The switch's gate goes to VSS, so while on it sits in saturation and holds the
 * mirror drains, which keeps the kick on IBIAS small.
-XMSR RAMP QB RS VCTL sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 nf=16 ad=0.9744 as=1.0962 pd=4.64 ps=6.06  $ switch and cascode, a finger for each ramp unit
+XMSR RAMP QB RS VCTL sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 nf=16 ad=0.9744 as=1.0962 pd=4.64 ps=6.06  $ switch and cascode, a finger for each ramp unit
 * sixteen units against the threshold's one, so 1 ns per code step
 XMPR1 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPR2 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
