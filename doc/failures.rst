@@ -28,7 +28,7 @@ On-time stretched at low supply
    At ss_cold the on-time at code 7 grew from 12.5 ns at 1.4 V to 13.2 ns at 1.2 V and 14.8 ns at 1.1 V. The switch in the ramp path was a regular PMOS with its gate at VSS, so it held the ramp mirror's drains about 0.85 V above the ramp, while the threshold unit had no such device. A replica of one switch finger in the threshold path alone brought code 7 at 1.1 V to 13.7 ns but left codes 14 and 15 stuck at 34 ns. The bias diode, also regular, held IBIAS near 0.25 V at 1.1 V, where the reference's output sinks leave saturation, and the threshold voltage fell by almost a third. The tail switch of the detector pinned the tail's drains the same way. Every mirror unit and the two switches are now pfet_01v8_lvt, and the threshold unit drives its string through one finger of the ramp switch, so both mirrors see the same drain voltage. At ss_cold the on-time at code 7 is now 11.8 ns at 1.4 V and 12.9 ns at 1.1 V, and the spread at code 7 against tt is 1.20 at ss_cold and 0.83 at ff_hot. Mirror units of l = 1 um with an lvt second stage held ss_cold to 11.8 ns at 1.05 V, but the on-time at tt then fell by 7% at 1.05 V and every on-time at tt came out 0.6 ns shorter than the codes were tuned for, so that version was not kept. At ss_cold and low supply the on-time at code 7 still leaves the 25% window, which stays open.
 
 Leaking lvt switches at ff_hot
-   With the ramp switch and its replica at l = 0.35 um, both lvt, the idle one-shot drew 5.8 uA at ff_hot against 2.7 uA in the first cut, and the controller drew 20.2 uA on the charge bench at ff_hot (15.7 uA before). The off ramp switch leaked with the full supply across it. The ramp switch and its replica are now l = 0.5 um, and the idle one-shot draws 3.8 uA at ff_hot (an operating point with the one-shot, reference and comparator idle). A tail switch of l = 1 um would save another 0.3 uA but stretched code 7 to 13.7 ns at ss_cold and 1.1 V, so it stays at 0.35 um. The longer ramp switch costs some margin at low supply: code 7 at ss_cold is 12.1 ns at 1.4 V and 13.3 ns at 1.1 V.
+   With the ramp switch and its replica at l = 0.35 um, both lvt, the idle one-shot drew 5.8 uA at ff_hot against 2.7 uA in the first cut, and the controller drew 20.2 uA on the charge bench at ff_hot (15.7 uA before). The off ramp switch leaked with the full supply across it. The ramp switch and its replica are now l = 0.5 um, and the idle one-shot draws 3.8 uA at ff_hot (an operating point with the one-shot, reference and comparator idle). The controller now draws 18.3 uA on the charge bench at ff_hot. A tail switch of l = 1 um would save another 0.3 uA but stretched code 7 to 13.7 ns at ss_cold and 1.1 V, so it stays at 0.35 um. The longer ramp switch costs some margin at low supply: code 7 at ss_cold is 12.1 ns at 1.4 V and 13.3 ns at 1.1 V.
 
 Reference
 ---------
