@@ -243,7 +243,9 @@ def mos(block, x, y, kind, w, l, nf=1, lvt=False, flip=False):
 
     tracks = {}
     for terminal, track in (("d", drain), ("s", source)):
-        tracks[terminal] = box("met2", x - 0.015, track - TRACK / 2, x + length + 0.015, track + TRACK / 2)
+        stubs = strips[terminal]
+        tracks[terminal] = box("met2", min(stub.x0 for stub in stubs) - 0.03, track - TRACK / 2,
+                               max(stub.x1 for stub in stubs) + 0.03, track + TRACK / 2)
     extent = [y + (finger - v if flip else v) for v in (source - TRACK / 2, bar + BAR)]
     pick = bar + BAR / 2 + 0.1
     return Device(g=gate, d=tracks["d"], s=tracks["s"], stubs=strips, x0=x, x1=x + length, flip=flip,
@@ -338,18 +340,21 @@ def row(block, y, kind, entries, x=0.0, gap=1.8, lvt=(), rail=None):
     return devices, strip
 
 
-def matched(block, y, kind, pattern, units, x=0.0, gap=1.8, lvt=False):
-    """Unit devices interdigitated by a pattern such as "DABBAABBAD".
+def short(block, device):
+    """Join a device's source track to its drain track, for a gate-oxide capacitor"""
+    net = device.nets["d"]
+    x0 = device.d.x0
+    block.claim(net, block.box("met2", device.s.x0, device.s.y0, x0 + 0.3, device.s.y1))
+    block.claim(net, block.box("met2", x0, min(device.s.y0, device.d.y0), x0 + 0.3, max(device.s.y1, device.d.y1)))
 
-    Each letter names a unit in units, (w, l, nf, drain, gate, source); a dummy
-    is a unit whose terminals share one net. Returns the devices in order.
-    """
-    placed = []
-    for letter in pattern:
-        w, l, nf, drain, gate, source = units[letter]
-        placed.append((letter, transistor(block, x, y, kind, w, l, nf, lvt, d=drain, g=gate, s=source)))
-        x = placed[-1][1].x1 + gap
-    return placed
+
+def tie_gate(block, device, net):
+    """Tie a dummy's gate strip to its first source strip"""
+    stub = device.stubs["s"][0]
+    below = stub.cy < device.g.cy
+    block.claim(net, block.box("met1", stub.x0, stub.y1 - 0.1 if below else device.g.y1, stub.x1,
+                               device.g.y1 if below else stub.y0 + 0.1))
+    block.claim(net, block.box("met1", stub.x0, device.g.y0, device.g.x0 + 0.1, device.g.y1))
 
 
 def bridge(block, net, left, right):
@@ -443,7 +448,7 @@ def oneshot():
         ("XCB1", 8, 1.4, 2, "B1", "VCTL", "B1"), ("XCB0", 4, 1.4, 1, "B0", "VCTL", "B0"),
         ("XCF", 4, 1.4, 1, "RAMP", "VCTL", "RAMP")], x=1.0, gap=1.2)
     for device in caps.values():
-        block.claim(device.nets["d"], block.box("met2", device.s.x0, device.s.y0, device.s.x0 + 0.3, device.d.y1))
+        short(block, device)
     band0, base = lanes(caps, 19.0, 6)
 
     # code switches, ramp reset and detector sinks
@@ -682,9 +687,7 @@ def reference():
         tie(block, device, "s", strip)
         if name.startswith("DUMMY"):
             tie(block, device, "d", strip)
-            stub = device.stubs["s"][0]
-            block.claim("VR", block.box("met1", stub.x0, stub.y1 - 0.1, stub.x1, device.g.y1))
-            block.claim("VR", block.box("met1", stub.x0, device.g.y0, device.g.x0 + 0.1, device.g.y1))
+            tie_gate(block, device, "VR")
 
     # string ends: VR head to both outer wells, VCTL head and the middle well to VCTL
     band0 = [15.6, 16.4, 17.2]
@@ -824,6 +827,185 @@ def reference():
         block.pin(net, Rect("met3", spines[net] - 0.15, min(heights[net]), spines[net] + 0.15, max(heights[net])))
     return block
 
+def comparator():
+    """Common-gate zero-crossing comparator"""
+    block = Block("comparator")
+    names = ["VSS", "VCTL", "G", "T", "DD", "CG", "B"]
+    spines = {net: -0.8 - 0.8 * k for k, net in enumerate(names)}
+    heights = {net: [] for net in spines}
+    pins = {}
+
+    def join(net, pickups, y, spine=True):
+        if spine and net in spines:
+            heights[net].append(y)
+        return connect(block, net, pickups, y, spines.get(net) if spine else None)
+
+    def rail(net, strip):
+        block.claim(net, block.box("met1", spines[net] - 0.3, strip.y0, strip.x0 + 0.1, strip.y1))
+        for pad in block.via("met1", "met3", spines[net], strip.cy):
+            block.claim(net, pad)
+        heights[net].append(strip.cy)
+
+    def lift_head(net, head):
+        for pad in block.via("met1", "met3", head.cx, head.cy):
+            block.claim(net, pad)
+        return (head.cx, head.cy)
+
+    def dummies(devices, net):
+        for name, device in devices.items():
+            if name.startswith("DUM"):
+                tie_gate(block, device, net)
+
+    # input resistors in common centroid (reference units either side of the sense unit),
+    # then the string that sets the cascode gate, each group between dummies
+    units = [resistor(block, 1.0 + i * RES_PITCH, 0.0, 10) for i in range(26)]
+    resistor_implant(block, units[0].x0, 0.0, units[-1].x1, units[0].y1)
+    substrate = tap(block, "p", units[0].x0, -2.6, units[-1].x1)
+    block.claim("VSS", substrate)
+    rail("VSS", substrate)
+    for dummy in (units[0], units[4], units[25]):
+        block.claim("VSS", block.box("met1", dummy.a.x0, substrate.y0, dummy.a.x1, dummy.b.y1))
+    block.claim("VSS", block.box("met1", units[3].b.x0, units[3].b.cy - 0.25, units[4].b.x1, units[3].b.cy + 0.25))
+    for end in (units[1].a, units[3].a):
+        for pad in block.via("met1", "met2", end.cx, end.cy):
+            block.claim("RR1", pad)
+    block.claim("RR1", block.wire("met2", [(units[1].a.cx, units[1].a.cy), (units[3].a.cx, units[1].a.cy)])[0])
+    for k in range(1, 20):
+        head = "a" if k % 2 else "b"
+        left, right = getattr(units[4 + k], head), getattr(units[5 + k], head)
+        block.claim(f"RT{k}", block.box("met1", left.x0, left.cy - 0.25, right.x1, left.cy + 0.25))
+    pins["VC"] = units[2].a
+
+    # input pair and clamp detector, each interdigitated between dummies
+    base = 19.4
+    inputs, inputs_tap = row(block, base, "n", [
+        ("DUM_I1", 10, 1, 2, "VSS", "VSS", "VSS"), ("XNS1", 10, 1, 2, "DS", "G", "SS"),
+        ("XNR", 10, 1, 2, "DR", "G", "SR"), ("XNS2", 10, 1, 2, "DS", "G", "SS"),
+        ("DUM_I2", 10, 1, 2, "VSS", "VSS", "VSS"),
+        ("DUM_D1", 1.5, 0.5, 1, "VSS", "VSS", "VSS"), ("XDN1", 1.5, 0.5, 1, "DD", "G", "SS"),
+        ("XDR", 1.5, 0.5, 1, "VCTL", "G", "SR"), ("XDN2", 1.5, 0.5, 1, "DD", "G", "SS"),
+        ("DUM_D2", 1.5, 0.5, 1, "VSS", "VSS", "VSS"), ("XNC", 8, 0.15, 2, "VSS", "CG", "SS")], x=1.0)
+    dummies(inputs, "VSS")
+    rail("VSS", inputs_tap)
+    band0 = [14.9, 15.7, 16.5, 17.3]
+    heights["T"].append(band0[0])
+    trunk(block, "T", [lift_head("T", units[5].b), (spines["T"], band0[0])], band0[0])
+    heights["G"].append(band0[1])
+    trunk(block, "G", [lift_head("G", units[24].b), (spines["G"], band0[1])], band0[1])
+    join("SR", [(inputs["XNR"], "s"), (inputs["XDR"], "s")], band0[2], spine=False)
+    trunk(block, "SR", [lift_head("SR", units[1].b), (inputs["XNR"].x0 - 0.5, band0[2])], band0[2])
+    join("SS", [(inputs[name], "s") for name in ("XNS1", "XNS2", "XDN1", "XDN2", "XNC")], band0[3], spine=False)
+    trunk(block, "SS", [lift_head("SS", units[2].b), (inputs["XNS1"].x0 - 0.5, band0[3])], band0[3])
+    # cascodes under the loads' drain gaps, so each sense drain meets its load in one column
+    band1, base = lanes(inputs, base, 7)
+    load_x = {"DUM_L1": 1.0, "XPS1": 7.38, "XK": 12.96, "XPR": 15.84, "XP2": 21.6, "XPS2": 24.25, "DUM_L2": 30.63,
+              "XP3": 37.01, "XP4": 39.54, "XPD": 42.07, "XPB": 48.45, "XPC": 54.83}
+    column_a = load_x["XPS1"] + 4.58 + 0.5
+    column_b = load_x["XPS2"] - 0.5
+    cascodes, cascodes_tap = row(block, base, "n", [
+        ("DUM_C1", 1.25, 0.5, 1, "VSS", "VSS", "VSS", column_a - 0.5 - 1.08 - 1.8 - 1.08),
+        ("XNSC1", 1.25, 0.5, 1, "X", "T", "DS", column_a - 0.5 - 1.08),
+        ("XNRC", 1.25, 0.5, 1, "G", "T", "DR", (column_a + column_b) / 2 - 0.54),
+        ("XNSC2", 1.25, 0.5, 1, "X", "T", "DS", column_b - 0.5 - 1.08),
+        ("XH", 0.42, 0.15, 1, "X", "O2", "XHS", column_b + 0.7),
+        ("DUM_C2", 1.25, 0.5, 1, "VSS", "VSS", "VSS"),
+        ("XN2", 2, 0.5, 1, "O2", "B", "VSS"), ("XN3", 1, 0.15, 1, "O3", "O2", "VSS"),
+        ("XN4", 2, 0.15, 1, "CMP", "O3", "VSS"), ("XNB", 1, 0.5, 1, "B", "B", "VSS"),
+        ("XCK", 0.42, 8, 1, "CG", "B", "VSS"), ("XCN", 0.42, 4, 1, "CG", "CG", "VSS"),
+        ("XHL", 0.42, 8, 1, "XHS", "B", "VSS"), ("XNQ", 0.5, 0.5, 1, "Q", "B", "VSS")],
+        lvt=("DUM_C1", "XNSC1", "XNRC", "XNSC2", "DUM_C2"))
+    dummies(cascodes, "VSS")
+    rail("VSS", cascodes_tap)
+    join("G", [(inputs[name], "g") for name in ("XNS1", "XNR", "XNS2", "XDN1", "XDR", "XDN2")] +
+         [(cascodes["XNRC"], "d")], band1[0])
+    join("DS", [(inputs["XNS1"], "d"), (inputs["XNS2"], "d"), (cascodes["XNSC1"], "s"), (cascodes["XNSC2"], "s")],
+         band1[1], spine=False)
+    join("DR", [(inputs["XNR"], "d"), (cascodes["XNRC"], "s")], band1[2], spine=False)
+    join("DD", [(inputs["XDN1"], "d"), (inputs["XDN2"], "d")], band1[3])
+    join("VCTL", [(inputs["XDR"], "d")], band1[4])
+    join("CG", [(inputs["XNC"], "g"), (cascodes["XCK"], "d"), (cascodes["XCN"], "d"), (cascodes["XCN"], "g")],
+         band1[5])
+    join("XHS", [(cascodes["XH"], "s", cascodes["XH"].x1 + 0.5), (cascodes["XHL"], "d")], band1[6], spine=False)
+
+    # loads in common centroid between dummies, the ceiling device and second stage in their gaps
+    band2, base = lanes(cascodes, base, 7)
+    loads, loads_tap = row(block, base, "p", [entry + (load_x[entry[0]],) for entry in [
+        ("DUM_L1", 2, 4, 1, "VCTL", "VCTL", "VCTL"), ("XPS1", 2, 4, 1, "X", "IBIAS", "VCTL"),
+        ("XK", 2, 0.5, 1, "VSS", "Q", "X"), ("XPR", 2, 4, 1, "T", "IBIAS", "VCTL"),
+        ("XP2", 2, 0.15, 1, "O2", "X", "VCTL"), ("XPS2", 2, 4, 1, "X", "IBIAS", "VCTL"),
+        ("DUM_L2", 2, 4, 1, "VCTL", "VCTL", "VCTL"),
+        ("XP3", 0.84, 0.15, 1, "O3", "O2", "VCTL"), ("XP4", 4, 0.15, 1, "CMP", "O3", "VCTL"),
+        ("XPD", 2, 4, 1, "DD", "IBIAS", "VCTL"), ("XPB", 2, 4, 1, "IBIAS", "IBIAS", "VCTL"),
+        ("XPC", 1, 8, 1, "B", "IBIAS", "VCTL")]],
+        lvt={"XK": True, "XP2": "hvt", "DUM_L1": True, "XPS1": True, "XPR": True, "XPS2": True,
+             "DUM_L2": True, "XPD": True, "XPB": True, "XPC": True})
+    dummies(loads, "VCTL")
+    rail("VCTL", loads_tap)
+    bridge(block, "X", loads["XPS1"], loads["XK"])
+    join("X", [(cascodes["XNSC1"], "d"), (loads["XPS1"], "d", column_a), (loads["XP2"], "g"),
+               (cascodes["XNSC2"], "d"), (cascodes["XH"], "d", column_b), (loads["XPS2"], "d", column_b)],
+         band2[6], spine=False)
+    join("O3", [(cascodes["XN3"], "d"), (cascodes["XN4"], "g"), (loads["XP3"], "d"), (loads["XP4"], "g")], band2[3])
+    pins["CMP"] = join("CMP", [(cascodes["XN4"], "d"), (loads["XP4"], "d")], band2[1], spine=False)
+    join("Q", [(cascodes["XNQ"], "d"), (loads["XK"], "g")], band2[0], spine=False)
+    join("O2", [(loads["XP2"], "d"), (cascodes["XH"], "g"), (cascodes["XN2"], "d"), (cascodes["XN3"], "g"),
+                (loads["XP3"], "g")], band2[5], spine=False)
+    lanes_to_caps = {}
+    lanes_to_caps["B"] = join("B", [(cascodes["XHL"], "g"), (cascodes["XNB"], "d"), (cascodes["XNB"], "g"),
+                                    (cascodes["XCK"], "g"), (cascodes["XNQ"], "g"), (cascodes["XN2"], "g"),
+                                    (loads["XPC"], "d", cascodes["XHL"].g.cx)], band2[2])
+    lanes_to_caps["T"] = join("T", [(cascodes[name], "g") for name in ("XNSC1", "XNRC", "XNSC2")] +
+                              [(loads["XPR"], "d")], band2[4])
+
+    # ceiling replica and the clamp switch
+    band3, base = lanes(loads, base, 6)
+    output, output_tap = row(block, base, "p", [
+        ("XD1", 32, 0.15, 16, "Q1", "Q1", "VCTL"), ("XD2", 1, 0.5, 1, "Q", "Q", "Q1"),
+        ("XCP", 0.42, 0.15, 1, "CG", "DD", "VCTL")], x=1.0, lvt={"XD1": "hvt", "XD2": True})
+    rail("VCTL", output_tap)
+    bridge(block, "Q1", output["XD1"], output["XD2"])
+    pins["IBIAS"] = join("IBIAS", [(loads[name], "g") for name in ("XPS1", "XPR", "XPS2", "XPD", "XPB", "XPC")] +
+                         [(loads["XPB"], "d")], band3[1], spine=False)
+    join("Q", [(loads["XK"], "g"), (output["XD2"], "d"), (output["XD2"], "g")], band3[2], spine=False)
+    join("DD", [(loads["XPD"], "d"), (output["XCP"], "g")], band3[3])
+    join("Q1", [(output["XD1"], "g"), (output["XD1"], "d", output["XD1"].x0 + 1.0)], band3[4], spine=False)
+    join("CG", [(output["XCP"], "d")], band3[5])
+    join("VSS", [(loads["XK"], "d")], band3[0])
+    band4, top = lanes(output, base, 1)
+    block.box("nwell", min(loads_tap.x0, output_tap.x0) - 0.4, loads_tap.y0 - 0.3,
+              max(loads_tap.x1, output_tap.x1) + 0.4, band4[0] - 0.6)
+
+    # gate capacitors on the right, their bottom plates on a ground spine of their own
+    right = max(device.x1 for group in (inputs, cascodes, loads, output) for device in group.values()) + 2.0
+    ground = right + 0.8
+    block.claim("VSS", block.box("met1", substrate.x1 - 0.1, substrate.y0, ground + 0.3, substrate.y1))
+    for pad in block.via("met1", "met3", ground, substrate.cy):
+        block.claim("VSS", pad)
+    hold = mim(block, right + 2.5, 0.0, 32, 32)
+    block.claim("G", block.box("met4", units[24].b.cx, band0[1] - 0.2, hold.top.x0 + 0.5, band0[1] + 0.2))
+    caps = {}
+    for net, x in (("T", right + 2.5), ("B", right + 15.0)):
+        lane = lanes_to_caps[net]
+        cap = mim(block, x, band2[4] + 1.0, 10, 10)
+        block.claim(net, block.box("met4", lane.x1 - 0.4, lane.y0, x + 1.5, lane.y1))
+        block.claim(net, block.box("met4", x + 1.0, lane.y0, x + 1.5, cap.top.y0 + 0.5))
+        caps[net] = cap
+    top_ground = caps["T"].bottom.y0 + 5.0
+    block.claim("VSS", block.wire("met3", [(ground, substrate.cy), (ground, top_ground)])[0])
+    block.claim("VSS", block.box("met3", ground, 4.7, hold.bottom.x0 + 0.5, 5.3))
+    block.claim("VSS", block.box("met3", ground, top_ground - 0.3, caps["B"].bottom.x0 + 0.5, top_ground + 0.3))
+
+    # spines and ports
+    for net, x in spines.items():
+        ys = heights[net]
+        if len(ys) > 1:
+            block.claim(net, block.wire("met3", [(x, min(ys)), (x, max(ys))])[0])
+    for net, rect in pins.items():
+        block.pin(net, rect)
+    for net in ("VCTL", "VSS"):
+        block.pin(net, Rect("met3", spines[net] - 0.15, min(heights[net]), spines[net] + 0.15, max(heights[net])))
+    return block
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
@@ -835,7 +1017,7 @@ def main():
         print(f"core.py: wrote {out / block.cell.name}.gds, {block.area_um2():.0f} um2")
 
 
-DRAWN = [oneshot, reference]
+DRAWN = [comparator, oneshot, reference]
 
 if __name__ == "__main__":
     main()
