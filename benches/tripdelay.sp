@@ -30,15 +30,22 @@ con on 0 25f
 .tran 0.1n 1.6u
 
 * delay from each falling zero crossing of VC to CMP rising through half supply
+* A crossing that CMP never answers counts as a delay to the end of the run, so a
+* comparator that stops tripping fails the row with a figure.
 .control
 run
 let half = v(vctl)[0]/2
+let tend = time[length(time) - 1]
 meas tran ring_early max v(vc) from=0.45u to=0.9u
 meas tran ring_late max v(vc) from=1.1u to=1.6u
 let k = 5
 while k < 11
   meas tran t_cross when v(vc)=0 fall=$&k
+  let t_trip = -1
   meas tran t_trip when v(cmp)=$&half rise=1 td=$&t_cross
+  if t_trip < t_cross
+    let t_trip = tend
+  end
   let delay = (t_trip - t_cross)*1e9
   echo "delay_ns = $&delay"
   let k = k + 1

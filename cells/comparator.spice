@@ -3,60 +3,116 @@
 .subckt comparator VCTL VSS VC IBIAS CMP
 
 * Mirror the reference current
-* lvt with long L keeps IBIAS above 0.5 V at 1.4 V and the loads matched
+* lvt keeps IBIAS above 0.5 V at 1.4 V. Every mirror device is one w=2 l=4 unit,
+* so the two branches and the mirror diode match finger for finger.
 XPB IBIAS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPR G IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=3.73 l=4 ad=1.082 as=1.082 pd=8.04 ps=8.04  $ 7% short of XPS, trims the offset from the XNS drain voltage
-XPS X IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPC B IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD BC IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR T IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS1 X IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ shares its drain with XPS2
+XPS2 X IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XPD DD IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC B IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter unit
 
-* Reference branch
-XNR G G SR VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ area for matching, weak inversion
-XRR SR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10
-* Hold the shared gate against the channel charge of XNS, which swings every cycle
+* Reference branch, one unit
+* The string lifts the cascode gate T above G, so DR sits about 0.1 V above SR
+* and the input pair stays in saturation at every corner.
+XRT1 T RT1 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT2 RT1 RT2 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT3 RT2 RT3 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT4 RT3 RT4 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT5 RT4 RT5 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT6 RT5 RT6 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT7 RT6 RT7 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT8 RT7 RT8 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT9 RT8 RT9 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT10 RT9 RT10 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT11 RT10 RT11 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT12 RT11 RT12 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT13 RT12 RT13 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT14 RT13 RT14 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT15 RT14 RT15 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT16 RT15 RT16 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT17 RT16 RT17 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT18 RT17 RT18 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT19 RT18 RT19 VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRT20 RT19 G VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XNRC G T DR VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XNR DR G SR VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ weak inversion, area for matching
+XRR1 SR RR1 VSS sky130_fd_pr__res_high_po w=0.69 l=10  $ twice the sense resistor at half the current
+XRR2 RR1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10
+
+* Hold the gates against the channel charge of the sense branch
 XCG G VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Sense branch
-XNS X G SS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Sense branch, two units
+* The cascodes hold DS at DR whatever the gain node does, which cancels the
+* systematic offset at its cause and keeps the input pair's drain off X.
+XNSC1 X T DS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XNSC2 X T DS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XNS1 DS G SS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XNS2 DS G SS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRS SS VC VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
 * Bias the sinks
-XNB B B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB B B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bias the clamp
-XNBC BC BC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCBC BC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ feeds the clamp gate charge
-
-* Clamp the sense source after the trip
-* The clamp gate sits at VSS until the trip, so the clamp draws nothing from SS
-* while the comparator decides. Once enabled it holds SS above -0.15 V with VC
-* at -1.5 V, and its pull on SS near 0 V adds hysteresis to the recovery edge.
-XNP BC EN CG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND CG O3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNC VSS CG SS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-
-* Load the reference source like the sense source
-XNCR VSS VSS SR VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+* Clamp the sense node
+* XDN compares SS with the reference pair through the shared gate and pulls DD down
+* once SS falls below about -0.04 V. XCP then lifts the clamp gate, and XNC holds SS
+* there with up to 0.3 mA from VSS. As SS rises past the threshold XCP turns off and
+* XCK parks CG at VSS, so the clamp carries nothing near the trip point. XDR gives SR
+* the detector's idle current, so the detector does not move the trip point.
+XDN1 DD G SS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDN2 DD G SS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDR VCTL G SR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCP CG DD VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ svt, an lvt one leaks into CG at ff_hot
+XCN CG CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the clamp carries about 70 times its current
+XCK CG B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few nA, more than XCP leaks
+XNC VSS CG SS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Set the gain node ceiling from replicas of XP2 and XK
-* XD1 runs at 1/8 the finger current of XP2, so X idles 0.1 to 0.3 V above
-* the second-stage threshold and XPS stays in saturation.
-XD1 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* XD1 runs at 1/64 of the finger current of XP2 at its threshold, so X idles
+* about 0.2 V above that threshold at ff_hot, where XK would otherwise take part
+* of the load current at the trip. At ss_cold the chain runs out of headroom and
+* XK sits with its gate near VSS, about 0.3 V above the threshold.
+XD1_1 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_2 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_3 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_4 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_5 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_6 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_7 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_8 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_9 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_10 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_11 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_12 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_13 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_14 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_15 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1_16 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2 Q Q Q1 VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNQ Q B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK VSS Q X VCTL sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XNQ Q B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XK VSS Q X VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Second stage
-XP2 O2 X VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XN2 O2 B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hvt keeps its threshold between the cascode's floor at ss_cold and the
+* load's headroom at ff_hot.
+XP2 O2 X VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 O2 B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold the decision
+* XH draws a few nA from X once O2 is high. That is under 1 mV of hysteresis, but
+* it latches the stage, so a comparator left at VC = 0 V rests in one state and
+* never in between.
+XH X O2 XHS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHL XHS B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Buffer to logic levels
-XP3 O3 O2 VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long L limits crowbar on the slow O2 fall
-XN3 O3 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4 CMP O3 VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4 CMP O3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP5 EN O3 VCTL VCTL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN5 EN O3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP3 O3 O2 VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN3 O3 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 CMP O3 VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN4 CMP O3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends comparator

@@ -55,10 +55,37 @@ Static input clamp slowed the trip
    An input clamp that is always on grows exponentially as the source node falls, faster than the input device, and took its transconductance. The clamp's gate is now switched from VSS to its bias only after the trip. A switch in the clamp's source path was tried first and dumped charge into the sense node at the next trip.
 
 Offset from the gain-node ceiling
-   Where the ceiling sat too close to the second stage's threshold (at ff_hot), it took part of the load current and the trip came early. A longer second-stage PMOS and its replica, and a reference-branch load 7% narrower than the sense load, bring the trip within the window. The systematic trip point is still +7 mV at tt and +9 mV at ff_hot, against -1 mV at ss_cold.
+   Where the ceiling sat too close to the second stage's threshold (at ff_hot), it took part of the load current and the trip came early. A longer second-stage PMOS and its replica, and a reference-branch load 7% narrower than the sense load, brought the trip into the window at ss_cold only. The ceiling replica now runs at 1/64 of the second stage's finger current, which keeps it about 0.2 V above the threshold at ff_hot.
+
+Systematic trip point from unequal drain voltages
+   The reference device's drain sat at its gate, near 0.55 V, and the sense device's drain at the gain node, near 1 V. At l = 1 um in weak inversion the input device carries about 7% more current for each 0.5 V on its drain, and the 7% short reference load cancelled that at one corner only. Over 40 mismatch samples the mean trip point was +7.6 mV at tt and +13.1 mV at ff_hot, and only 14 of 40 samples at ff_hot stayed inside 12 mV. Both input devices now sit under lvt cascodes with a common gate, so their drains are equal at every corner and the gain node no longer reaches them. The loads are equal w = 2 um units with no trim. The mean trip point over 40 samples is now -0.9 mV at tt, -2.0 mV at ss_cold and +0.9 mV at ff_hot, with a sigma of 1.6 to 1.7 mV.
+
+Cascode gate at G starved the input pair
+   With the cascode gates tied to G, body effect on the lvt cascode left only 45 to 100 mV across the input devices, near the edge of weak-inversion saturation. A string of 20 resistor units now carries the reference branch's current and lifts the cascode gate T about 0.1 V above G, which leaves 80 to 110 mV across the input pair.
+
+Multi-finger devices are not units
+   In the kit's models a w = 4 um, nf = 2 lvt pfet carries 4% more current per finger than a single w = 2 um device, and nfet_01v8_lvt with nf = 4 and fingers of 0.84 or 1.25 um stops ngspice with a negative Pclm. A two-finger sense load against a one-finger reference load moved the trip point by 1.6 mV. Every matched device is now a separate instance of one unit (mirror, input pair, cascode, resistor and detector).
+
+Input clamp switched by the comparator's output
+   The first cut's clamp turned on after each trip with its gate at a fixed bias, so it still carried current near 0 V on the way back. The release point moved 40 to 50 mV above the trip point, and at ss_cold and ff_hot each crossing gave rise, fall and rise within 10 ns on a slow triangle. The edges bench counts 5 extra edges on it at ss_cold. A clamp with a fixed gate strong enough for the 1.5 V swing cannot avoid this. The clamp is now driven by its own detector on the sense node and is off above about -0.04 V, so the triangle gives one edge each way and the release point is 3 to 5 mV above the trip point.
 
 Trip missed after a start near the threshold
-   The mismatch bench first started with VC at +60 mV. In 2 of 40 samples at tt, CMP never rose during the fall, so the trip point was not measured. The clamp's hysteresis near 0 V is the likely cause, and it was not traced further. The bench now starts VC at +300 mV before the slow fall, and every sample trips.
+   The mismatch bench first started with VC at +60 mV, and in 2 of 40 samples at tt CMP never rose during the fall. The start sat inside the 40 to 50 mV of hysteresis that the clamp gave, so a sample could begin in the tripped state and never trip. That start is now its own bench (mismatch60), and every sample trips on the first falling crossing.
+
+Idle current with no link
+   With VC at rest at 0 V the first cut parked tripped, and its own share of VCTL was 7.5 uA at tt and 9.3 uA at ff_hot, above the 8 uA budget. Its reference branch ran at nearly two units of the reference current, a separate half unit biased the clamp gate, and its second stage sank a full unit once tripped. The reference branch now runs at one unit beside the sense branch's two, the second stage sinks about half a unit, and the clamp detector draws current only while the sense node is below its threshold. The comparator now rests at 5.6 uA at tt and 7.1 uA at ff_hot in the tripped state, and about 1 uA less when released, so either state is within budget.
+
+Clamp detector too slow for the 1.5 V swing
+   The first detector used an l = 2 um input device, whose weak-inversion transit time is about 2 ns, and drove the clamp gate through a current-limited stage. The sense node fell to -0.27 V before the clamp caught it, and the two high-impedance nodes relaxed with a period of about 10 ns. The detector now uses l = 0.5 um devices, and the clamp gate is a diode-connected node, so the loop has one slow node and settles. An lvt gate driver was faster at ss_cold but leaked enough at ff_hot, mirrored about 70 times into the clamp, to move the trip point by 10 mV, so the driver is svt and a few nA park the clamp gate at VSS.
+
+Second stage threshold out of the window
+   The second stage's threshold must stay above the cascode's floor at ss_cold and leave the load and the ceiling room below VCTL at ff_hot. An lvt second stage put the threshold at 1.57 V at ff_hot, and a longer lvt one ran in strong inversion, so X had to fall 0.4 V past the threshold before O2 moved, and the trip took 6.8 ns at ss_cold. The second stage is now hvt, with its threshold at 0.50 V at ss_cold and 1.20 V at ff_hot.
+
+More sense current did not speed the trip
+   Three load units in the sense branch instead of two gave no gain at ss_cold, because the 5.1 kohm series resistor already limits the input device's effective transconductance to about 40 uA/V. The delay came down instead from a smaller gain node, with the input pair's drains behind the cascodes and the second stage a short hvt device.
+
+Edges counted in the wrong window
+   The first edges bench counted a rising edge of CMP between two falling crossings of the drive. At ff_hot, where the trip point is about +1 mV, CMP rose 29 ns before the drive crossed zero and the edge was charged to the previous window as an extra one. Each edge is now counted between the crossings of the opposite kind, so an edge that comes early for an offset stays with its crossing.
 
 Charge bench
 ------------
