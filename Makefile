@@ -10,6 +10,9 @@ LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the shortest bench of each block, run at the crossings
+CROSSING_BENCHES ?= tripdelay,readyramp,oneshot,halfbridge
+
 .PHONY: all sequencer layout charge pytest test sweep crossings clean
 
 CORE := comparator oneshot reference

@@ -9,10 +9,13 @@ vbattery battery 0 pwl(0 0 5u {vdd})
 .include pins.inc
 
 .save v(battery) v(vctl) v(xdut.on) v(xdut.xref.vr) v(xdut.ready)
-.tran 0.2n 12.5u
+* ngspice caps its internal step at the print step, so 0.5 ns is kept here, and
+* the run stops at the first drain, which every figure precedes
+.tran 0.5n 25u
 
 * reference current from its resistor string, settled within 5 percent of its final value
 .control
+stop when v(xdut.on) > 1.3
 run
 let full = v(battery)[length(v(battery))-1]
 let half = full/2
