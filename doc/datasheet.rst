@@ -108,7 +108,7 @@ The one-shot's on-time is about 3 ns plus 1.05 ns per code step at tt for codes 
 Area
 ----
 
-No block is drawn yet, so the area is not known.
+The drawn cells measure 6527.6 um2 (comparator), 7582.5 um2 (one-shot) and 7954.4 um2 (reference), as ``signoff run signoff/core.toml`` prints them. The half-bridge and the sequencer are not drawn yet.
 
 Limitations
 -----------

@@ -29,7 +29,13 @@ The coil is the only DC path of VC, and it returns to LX, which sits at ground e
 
 ## Results
 
-All figures are from schematic simulations in ngspice with the kit's models, estimated wire loads and junction areas, made by `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER` or by `make test`. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model.
+The comparator, one-shot and reference are drawn by layout/core.py (`make layout`), pass DRC and LVS in `signoff run signoff/core.toml`, and every bench of signoff/straycoilcharger.toml simulates their extraction (capacitance only). The table below is from schematic simulations in ngspice made before the core was drawn, by `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER`, and no figure in it comes from the model. On the extracted core the trip delay at ss_cold is 7.935 ns against 8 ns, and net battery power at ss_cold is 109.4 uW (`signoff sim signoff/straycoilcharger.toml charge --corner ss_cold`). The rows missed on the extracted core are listed in signoff/pending with their figures.
+
+| cell | area (um2), from `signoff run signoff/core.toml` |
+| --- | --- |
+| comparator | 6527.6 |
+| oneshot | 7582.5 |
+| reference | 7954.4 |
 
 | figure | limit | tt, 1.6 V, 27 C | ss_cold, 1.4 V, 0 C | ff_hot, 1.8 V, 70 C |
 | --- | --- | --- | --- | --- |
