@@ -116,3 +116,15 @@ Charge bench
 
 Battery power read low early in the run
    The first charge bench averaged the current of the battery source, which sits behind 1 ohm and the 1 uF pin capacitor. That network has a 1 us time constant, so the source current still lagged the drains when the window opened, and the power read several percent low unless the run was long. The bench now averages the product of the pin voltage and the currents into the VBAT and VCTL pins. Over 12 cycles from 2 us it reads 144.34 uW, against 144.53 uW over the next 12 cycles.
+
+Layout
+------
+
+One-shot on-time long after extraction
+   With the detector output routed to the far row, the extracted on-time at code 7 was 14.1 ns against 10.3 ns on the schematic. XMC and XMZ were moved beside the detector, which brought the extracted tt value to 12.1 ns.
+
+Comparator gain node on a long lane
+   The first drawing put the gain node X on a lane across the whole block, 16.9 fF, and the extracted trip delay at ss_cold was 9.1 ns. The loads and cascodes were aligned in two columns and the lanes reordered, which brought X to 9.2 fF and the delay to 7.935 ns.
+
+Comparator clamp loop slowed by its wiring
+   On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic, and CMP gave extra edges on a growing ring. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF), and the second stage's half-unit sink released CMP late. Both rows stay listed in signoff/pending until the rerouted clamp and a full-unit sink are run at every corner.
