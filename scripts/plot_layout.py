@@ -25,7 +25,9 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 layout.write(work)
 view.load_layout(work, True)
-view.select_cell(top.cell_index(), 0)
+
+# show the top cell, whose index in the file read back can differ
+view.select_cell(view.cellview(0).layout().cell("core").cell_index(), 0)
 styles = [
     ((64, 20), "#c8e6c9", 2), ((65, 20), "#2e7d32", 0), ((65, 44), "#66bb6a", 0),
     ((66, 20), "#d32f2f", 0), ((67, 20), "#8d6e63", 1), ((68, 20), "#1565c0", 1),
