@@ -84,10 +84,11 @@ XMPR15 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 
 XMPR16 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR RAMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears the ramp between drains
 
-* ramp capacitors, one unit fixed plus the node's own, and 1 2 4 8 switched
+* ramp capacitors, two units fixed plus the node's own, and 1 2 4 8 switched
 * Gate oxide to VCTL, in strong inversion over the ramp's range, so the on-time
 * follows the resistor alone and not the MIM corner.
 XCF_0 RAMP VCTL RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCF_1 RAMP VCTL RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ restores the length the faster detector took
 XCB0_0 B0 VCTL B0 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB1_0 B1 VCTL B1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB1_1 B1 VCTL B1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -123,7 +124,7 @@ XMBI3P TON3B TON3 VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMBP3 B3 TON3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold detector, enabled while firing
-* tail: eight units, switched at the drain like the ramp
+* tail: sixteen units, switched at the drain like the ramp
 XMPD1 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD2 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD3 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -132,16 +133,24 @@ XMPD5 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 p
 XMPD6 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD7 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD8 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD9 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD10 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD11 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD12 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD13 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD14 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD15 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD16 TS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMST TT QB TS VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD1 DA RAMP TT VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low threshold leaves the tail headroom at 1.4 V
 XMD2 DO VTH TT VCTL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN1 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for gain
-XMN2 DO DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l = 1 um trades some gain for a faster mirror pole
+XMN2 DO DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDR DO QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds the output low while idle
 
 * second stage: pulls TIMEOUTB low once the pair has switched
 * Its load draws no current while idle because DO is held low.
-XMC TIMEOUTB DO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC TIMEOUTB DO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a longer gate keeps its threshold steady over the corners
 XMCL1 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two units, 2 uA pull-up
 XMCL2 TIMEOUTB IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -177,7 +186,7 @@ XMQ2 Q QB VCTL VCTL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMQ3 Q SETB QN1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQ4 QN1 QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMQB1 QB Q VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the switch gates
-XMQB2 QB TIMEOUTB VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQB2 QB TIMEOUTB VCTL VCTL sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ ends the pulse fast once the timeout falls
 XMQB3 QB READY VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQB4 QB Q QN2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three in series
 XMQB5 QN2 TIMEOUTB QN3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -446,7 +446,7 @@ def oneshot():
     caps, caps_tap = row(block, base, "n", [
         ("XCB3", 32, 1.4, 8, "B3", "VCTL", "B3"), ("XCB2", 16, 1.4, 4, "B2", "VCTL", "B2"),
         ("XCB1", 8, 1.4, 2, "B1", "VCTL", "B1"), ("XCB0", 4, 1.4, 1, "B0", "VCTL", "B0"),
-        ("XCF", 4, 1.4, 1, "RAMP", "VCTL", "RAMP")], x=1.0, gap=1.2)
+        ("XCF", 8, 1.4, 2, "RAMP", "VCTL", "RAMP")], x=1.0, gap=1.2)
     for device in caps.values():
         short(block, device)
     band0, base = lanes(caps, 19.0, 6)
@@ -463,8 +463,8 @@ def oneshot():
         ("XMS0", 1, 0.15, 1, "B0", "TON0", "RAMP"), ("XMBP0", 0.42, 0.15, 1, "B0", "TON0B", "VSS"),
         ("XMBI0N", 0.42, 0.15, 1, "TON0B", "TON0", "VSS"),
         ("XMRR", 2, 0.15, 1, "RAMP", "QB", "VSS"),
-        ("XMN1", 2, 2, 1, "DA", "DA", "VSS"), ("XMN2", 2, 2, 1, "DO", "DA", "VSS"),
-        ("XMDR", 0.5, 0.15, 1, "DO", "QB", "VSS"), ("XMC", 1, 0.15, 1, "TIMEOUTB", "DO", "VSS"),
+        ("XMN1", 2, 1, 1, "DA", "DA", "VSS"), ("XMN2", 2, 1, 1, "DO", "DA", "VSS", 39.71),
+        ("XMDR", 0.5, 0.15, 1, "DO", "QB", "VSS"), ("XMC", 2, 0.5, 1, "TIMEOUTB", "DO", "VSS"),
         ("XMZ", 1, 0.15, 1, "TIMEOUTB", "STOP", "VSS")], x=1.0)
     band1, base = lanes(switches, base1, 6)
 
@@ -487,7 +487,7 @@ def oneshot():
     mirrors, mirrors_tap = row(block, base3, "p", [
         ("XMPB", 2, 0.5, 1, "IBIAS", "IBIAS", "VCTL"), ("XMPT", 2, 0.5, 1, "TS1", "IBIAS", "VCTL"),
         ("XMPTC", 0.42, 0.5, 1, "VTH", "VSS", "TS1"),
-        ("XMPR", 32, 0.5, 16, "RS", "IBIAS", "VCTL"), ("XMPD", 16, 0.5, 8, "TS", "IBIAS", "VCTL"),
+        ("XMPR", 32, 0.5, 16, "RS", "IBIAS", "VCTL"), ("XMPD", 32, 0.5, 16, "TS", "IBIAS", "VCTL"),
         ("XMCL", 4, 0.5, 2, "TIMEOUTB", "IBIAS", "VCTL")], x=1.0,
         lvt=("XMPB", "XMPT", "XMPTC", "XMPR", "XMPD", "XMCL"))
     bridge(block, "TS1", mirrors["XMPT"], mirrors["XMPTC"])
@@ -496,7 +496,7 @@ def oneshot():
     # latch, set path, trigger delay and arm gate, p-channel half
     base4 = base
     latch_p, latch_p_tap = row(block, base4, "p", [
-        ("XMQB3", 4, 0.15, 1, "QB", "READY", "VCTL"), ("XMQB2", 4, 0.15, 1, "QB", "TIMEOUTB", "VCTL"),
+        ("XMQB3", 4, 0.15, 1, "QB", "READY", "VCTL"), ("XMQB2", 8, 0.15, 2, "QB", "TIMEOUTB", "VCTL"),
         ("XMQB1", 4, 0.15, 1, "QB", "Q", "VCTL"), ("XMQ2", 2, 0.15, 1, "Q", "QB", "VCTL"),
         ("XMQ1", 2, 0.15, 1, "Q", "SETB", "VCTL"), ("XMON2", 4, 0.15, 1, "ON", "QB", "VCTL"),
         ("XMSE3", 1, 0.15, 1, "SETB", "ARMR", "VCTL", 24.0), ("XMSE2", 1, 0.15, 1, "SETB", "TDB", "VCTL"),
@@ -557,7 +557,7 @@ def oneshot():
     # ramp row to the mirrors
     join("TT", at(("XMST", "d"), ("XMD1", "s"), ("XMD2", "s", devices["XMD2"].x0 + 0.18)), band2[0])
     join("RS", at(("XMSR", "s"), ("XMPR", "d")), band2[1])
-    join("TS", at(("XMST", "s"), ("XMPD", "d")), band2[2])
+    join("TS", at(("XMST", "s"), ("XMPD", "d", devices["XMPD"].x1 - 2.0)), band2[2])
     join("VTH", at(("XMD2", "g"), ("XMPTC", "d")), band2[3], spines["VTH"])
 
     # mirror gates and the timeout node
