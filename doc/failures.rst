@@ -30,6 +30,9 @@ On-time stretched at low supply
 Leaking lvt switches at ff_hot
    With the ramp switch and its replica at l = 0.35 um, both lvt, the idle one-shot drew 5.8 uA at ff_hot against 2.7 uA in the first cut, and the controller drew 20.2 uA on the charge bench at ff_hot (15.7 uA before). The off ramp switch leaked with the full supply across it. The ramp switch and its replica are now l = 0.5 um, and the idle one-shot draws 3.8 uA at ff_hot (an operating point with the one-shot, reference and comparator idle). The controller now draws 18.3 uA on the charge bench at ff_hot. A tail switch of l = 1 um would save another 0.3 uA but stretched code 7 to 13.7 ns at ss_cold and 1.1 V, so it stays at 0.35 um. The longer ramp switch costs some margin at low supply: code 7 at ss_cold is 12.1 ns at 1.4 V and 13.3 ns at 1.1 V.
 
+Detector delay out of the window at ss_cold
+   On the extracted one-shot the on-time at code 7 was 12.11 ns at tt and 15.20 ns at ss_cold, 25.5% long against the 25% window. The on-time is the ramp's R times C product plus the detector's delay, and the delay stretches more than the product at ss_cold. The detector now has sixteen tail units instead of eight, a mirror of l = 1 um instead of 2 um, a second stage of w = 2 um and l = 0.5 um, and a QB pull-up of twice the width to end the pulse. That alone shortened every code by about 1 ns (10.99 ns at tt, 13.42 ns at ss_cold and 9.12 ns at ff_hot at code 7), so a second fixed ramp capacitor unit puts the length back. Code 7 now reads 11.93 ns at tt, 14.45 ns at ss_cold (1.21 times) and 9.92 ns at ff_hot (0.83 times) on the one-shot bench, extracted.
+
 Reference
 ---------
 
