@@ -39,7 +39,7 @@ rton3 bit3 ton3 10k
 
 * trigger every 150 ns through the comparator's output inverters
 * Each code gets one pulse, 74.5 ns after its bits change. A second pulse at the same
-* code read the same on-time to 0.01 ns at every code, so one is enough.
+* code read the same on-time to 0.01 ns at every code at tt and ss_cold, so one is enough.
 vedge edge 0 pulse(0 {vdd} 74.5n 0.5n 0.5n 73.5n 150n)
 redge edge edgein 1k
 xedgep1 edgeb edgein vbat vbat sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
