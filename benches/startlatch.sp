@@ -16,11 +16,15 @@ vbattery battery 0 {vdd}
 .ic v(xdut.xos.q)={vdd} v(xdut.xos.qb)=0 v(xdut.xref.vp)={vdd} v(xdut.xref.vn)=0 v(xdut.xref.rc)=0 v(lx)=0
 
 .save v(vbat) v(vc) v(xdut.on) v(xdut.ready)
-.tran 0.2n 10u
+* ngspice caps its internal step at the print step, so 0.5 ns is kept here, and
+* the run stops at the first drain, which every figure precedes
+.tran 0.5n 10u
 
 * release of the forced pulse, first drain after it, and the lowest VC of the run
-* A first drain later than the 10 us of the run reads as 1 s and fails.
+* A first drain later than the 10 us of the run reads as 1 s and fails. The stop
+* waits past 1 us, so the forced pulse at the start does not end the run.
 .control
+stop when v(xdut.on) > 1.3 when time > 1u
 run
 let half = v(vbat)[0]/2
 let release = -1
