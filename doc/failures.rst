@@ -131,3 +131,6 @@ Comparator gain node on a long lane
 
 Comparator clamp loop slowed by its wiring
    On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic, and CMP gave extra edges on a growing ring. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF), and the second stage's half-unit sink released CMP late. Both rows stay listed in signoff/pending until the rerouted clamp and a full-unit sink are run at every corner.
+
+Detector risers crowded after the resize
+   With the detector mirror shortened to l = 1 um, the devices after it in the switch row moved 2 um to the left, and the drawing script refused a QB riser 0.7 um from a DO pad. The sixteen-unit tail then put its drain riser beside XMD2's gate riser on VTH. XMN2 keeps its old place in the row, and the tail's drain is lifted 2 um inside its own track.
