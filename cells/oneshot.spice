@@ -84,7 +84,9 @@ XMPR15 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 
 XMPR16 RS IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR RAMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ clears the ramp between drains
 
-* ramp capacitors, two units fixed plus the node's own, and 1 2 4 8 switched
+* ramp capacitors, two units fixed plus the node's own, and 1 2 4 15 switched
+* The top bit carries fifteen units, so codes 13 to 15 outlast the zero-current stop
+* (25 ns and more at tt) while codes 0 to 7 keep their steps of about 1 ns.
 * Gate oxide to VCTL, in strong inversion over the ramp's range, so the on-time
 * follows the resistor alone and not the MIM corner.
 XCF_0 RAMP VCTL RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,10 +106,17 @@ XCB3_4 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 
 XCB3_5 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB3_6 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB3_7 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_8 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_9 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_10 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_11 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_12 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_13 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB3_14 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS0 B0 TON0 RAMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch widths scale with their capacitors
 XMS1 B1 TON1 RAMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 B2 TON2 RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 B3 TON3 RAMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS3 B3 TON3 RAMP VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=11.16 ps=11.16
 
 * park unused capacitors at VSS, so an open switch never leaks their charge into the ramp
 XMBI0N TON0B TON0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

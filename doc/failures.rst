@@ -31,7 +31,10 @@ Leaking lvt switches at ff_hot
    With the ramp switch and its replica at l = 0.35 um, both lvt, the idle one-shot drew 5.8 uA at ff_hot against 2.7 uA in the first cut, and the controller drew 20.2 uA on the charge bench at ff_hot (15.7 uA before). The off ramp switch leaked with the full supply across it. The ramp switch and its replica are now l = 0.5 um, and the idle one-shot draws 3.8 uA at ff_hot (an operating point with the one-shot, reference and comparator idle). The controller now draws 18.3 uA on the charge bench at ff_hot. A tail switch of l = 1 um would save another 0.3 uA but stretched code 7 to 13.7 ns at ss_cold and 1.1 V, so it stays at 0.35 um. The longer ramp switch costs some margin at low supply: code 7 at ss_cold is 12.1 ns at 1.4 V and 13.3 ns at 1.1 V.
 
 Detector delay out of the window at ss_cold
-   On the extracted one-shot the on-time at code 7 was 12.11 ns at tt and 15.20 ns at ss_cold, 25.5% long against the 25% window. The on-time is the ramp's R times C product plus the detector's delay, and the delay stretches more than the product at ss_cold. The detector now has sixteen tail units instead of eight, a mirror of l = 1 um instead of 2 um, a second stage of w = 2 um and l = 0.5 um, and a QB pull-up of twice the width to end the pulse. That alone shortened every code by about 1 ns (10.99 ns at tt, 13.42 ns at ss_cold and 9.12 ns at ff_hot at code 7), so a second fixed ramp capacitor unit puts the length back. Code 7 now reads 11.93 ns at tt, 14.45 ns at ss_cold (1.21 times) and 9.92 ns at ff_hot (0.83 times) on the one-shot bench, extracted.
+   On the extracted one-shot the on-time at code 7 was 12.11 ns at tt and 15.20 ns at ss_cold, 25.5% long against the 25% window. The on-time is the ramp's R times C product plus the detector's delay, and the delay stretches more than the product at ss_cold. The detector now has sixteen tail units instead of eight, a mirror of l = 1 um instead of 2 um, a second stage of w = 2 um and l = 0.5 um, and a QB pull-up of twice the width to end the pulse. That alone shortened every code by about 1 ns (10.99 ns at tt, 13.42 ns at ss_cold and 9.12 ns at ff_hot at code 7), so a second fixed ramp capacitor unit puts the length back. Code 7 then read 11.93 ns at tt, 14.45 ns at ss_cold (1.21 times) and 9.92 ns at ff_hot (0.83 times) on the one-shot bench, extracted.
+
+Longest codes shorter than the zero-current stop needs
+   With the half-bridge ending each drain at zero coil current, the code is only an upper bound and must outlast that current at every corner, which the half-bridge puts at about 25 ns at tt. With the top bit at eight units, codes 13 to 15 read 17.98, 18.98 and 20.03 ns at tt on the extracted one-shot. The top bit now switches fifteen units, so codes 13 to 15 read 25.14, 26.13 and 27.14 ns at tt (21.12 to 22.81 ns at ff_hot), and codes 0 to 7 keep their steps. The wider top switch adds junction capacitance to the ramp, and code 7 reads 12.11 ns at tt, 14.66 ns at ss_cold (1.21 times) and 10.05 ns at ff_hot (0.83 times). Note that the step from code 7 to code 8 is now about 7.9 ns at tt.
 
 Reference
 ---------

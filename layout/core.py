@@ -444,7 +444,7 @@ def oneshot():
     # ramp capacitors, gate oxide to VCTL
     base = 19.0
     caps, caps_tap = row(block, base, "n", [
-        ("XCB3", 32, 1.4, 8, "B3", "VCTL", "B3"), ("XCB2", 16, 1.4, 4, "B2", "VCTL", "B2"),
+        ("XCB3", 60, 1.4, 15, "B3", "VCTL", "B3"), ("XCB2", 16, 1.4, 4, "B2", "VCTL", "B2"),
         ("XCB1", 8, 1.4, 2, "B1", "VCTL", "B1"), ("XCB0", 4, 1.4, 1, "B0", "VCTL", "B0"),
         ("XCF", 8, 1.4, 2, "RAMP", "VCTL", "RAMP")], x=1.0, gap=1.2)
     for device in caps.values():
@@ -454,7 +454,7 @@ def oneshot():
     # code switches, ramp reset and detector sinks
     base1 = base
     switches, switches_tap = row(block, base1, "n", [
-        ("XMS3", 8, 0.15, 2, "B3", "TON3", "RAMP"), ("XMBP3", 0.42, 0.15, 1, "B3", "TON3B", "VSS"),
+        ("XMS3", 15, 0.15, 3, "B3", "TON3", "RAMP"), ("XMBP3", 0.42, 0.15, 1, "B3", "TON3B", "VSS"),
         ("XMBI3N", 0.42, 0.15, 1, "TON3B", "TON3", "VSS"),
         ("XMS2", 4, 0.15, 1, "B2", "TON2", "RAMP"), ("XMBP2", 0.42, 0.15, 1, "B2", "TON2B", "VSS"),
         ("XMBI2N", 0.42, 0.15, 1, "TON2B", "TON2", "VSS"),
