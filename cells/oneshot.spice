@@ -116,7 +116,7 @@ XCB3_14 B3 VCTL B3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58
 XMS0 B0 TON0 RAMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch widths scale with their capacitors
 XMS1 B1 TON1 RAMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 B2 TON2 RAMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 B3 TON3 RAMP VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=11.16 ps=11.16
+XMS3 B3 TON3 RAMP VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=6.16 ps=6.16
 
 * park unused capacitors at VSS, so an open switch never leaks their charge into the ramp
 XMBI0N TON0B TON0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
