@@ -10,7 +10,7 @@ XPR T IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XPS1 X IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58  $ shares its drain with XPS2
 XPS2 X IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XPD DD IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC B IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter unit
+XPC B IBIAS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ an eighth of a unit, to keep the rest current in budget
 
 * Reference branch, one unit
 * The string lifts the cascode gate T above G, so DR sits about 0.1 V above SR
@@ -54,7 +54,7 @@ XNS2 DS G SS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 p
 XRS SS VC VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
 * Bias the sinks
-XNB B B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB B B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half width at half current, so B and every sink stay as they were
 XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Clamp the sense node
@@ -66,7 +66,7 @@ XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XDN1 DD G SS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDN2 DD G SS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDR VCTL G SR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCP CG DD VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ svt, an lvt one leaks into CG at ff_hot
+XCP CG DD VCTL VCTL sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ svt, an lvt one leaks into CG at ff_hot; wide, so CG rises on a small step of DD
 XCN CG CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the clamp carries about 70 times its current
 XCK CG B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few nA, more than XCP leaks
 XNC VSS CG SS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -92,7 +92,7 @@ XD1_13 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XD1_14 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1_15 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1_16 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 Q Q Q1 VCTL sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2 Q Q Q1 VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weaker than XK, which lowers the ceiling at ss_cold
 XNQ Q B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XK VSS Q X VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -100,7 +100,7 @@ XK VSS Q X VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * hvt keeps its threshold between the cascode's floor at ss_cold and the
 * load's headroom at ff_hot.
 XP2 O2 X VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 O2 B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 O2 B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ a full unit, so CMP falls before the next crossing on a small ring
 
 * Hold the decision
 * XH draws a few nA from X once O2 is high. That is under 1 mV of hysteresis, but
@@ -111,8 +111,8 @@ XHL XHS B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42
 
 * Buffer to logic levels
 XP3 O3 O2 VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN3 O3 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4 CMP O3 VCTL VCTL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN3 O3 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 CMP O3 VCTL VCTL sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XN4 CMP O3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends comparator

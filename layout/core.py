@@ -909,8 +909,8 @@ def comparator():
         ("XNSC2", 1.25, 0.5, 1, "X", "T", "DS", column_b - 0.5 - 1.08),
         ("XH", 0.42, 0.15, 1, "X", "O2", "XHS", column_b + 0.7),
         ("DUM_C2", 1.25, 0.5, 1, "VSS", "VSS", "VSS"),
-        ("XN2", 2, 0.5, 1, "O2", "B", "VSS"), ("XN3", 1, 0.15, 1, "O3", "O2", "VSS"),
-        ("XN4", 2, 0.15, 1, "CMP", "O3", "VSS"), ("XNB", 1, 0.5, 1, "B", "B", "VSS"),
+        ("XN2", 4, 0.5, 2, "O2", "B", "VSS"), ("XN3", 2, 0.15, 1, "O3", "O2", "VSS"),
+        ("XN4", 2, 0.15, 1, "CMP", "O3", "VSS"), ("XNB", 0.5, 0.5, 1, "B", "B", "VSS"),
         ("XCK", 0.42, 8, 1, "CG", "B", "VSS"), ("XCN", 0.42, 4, 1, "CG", "CG", "VSS"),
         ("XHL", 0.42, 8, 1, "XHS", "B", "VSS"), ("XNQ", 0.5, 0.5, 1, "Q", "B", "VSS")],
         lvt=("DUM_C1", "XNSC1", "XNRC", "XNSC2", "DUM_C2"))
@@ -934,9 +934,9 @@ def comparator():
         ("XK", 2, 0.5, 1, "VSS", "Q", "X"), ("XPR", 2, 4, 1, "T", "IBIAS", "VCTL"),
         ("XP2", 2, 0.15, 1, "O2", "X", "VCTL"), ("XPS2", 2, 4, 1, "X", "IBIAS", "VCTL"),
         ("DUM_L2", 2, 4, 1, "VCTL", "VCTL", "VCTL"),
-        ("XP3", 0.84, 0.15, 1, "O3", "O2", "VCTL"), ("XP4", 4, 0.15, 1, "CMP", "O3", "VCTL"),
+        ("XP3", 0.84, 0.15, 1, "O3", "O2", "VCTL"), ("XP4", 6, 0.15, 2, "CMP", "O3", "VCTL"),
         ("XPD", 2, 4, 1, "DD", "IBIAS", "VCTL"), ("XPB", 2, 4, 1, "IBIAS", "IBIAS", "VCTL"),
-        ("XPC", 1, 8, 1, "B", "IBIAS", "VCTL")]],
+        ("XPC", 0.5, 8, 1, "B", "IBIAS", "VCTL")]],
         lvt={"XK": True, "XP2": "hvt", "DUM_L1": True, "XPS1": True, "XPR": True, "XPS2": True,
              "DUM_L2": True, "XPD": True, "XPB": True, "XPC": True})
     dummies(loads, "VCTL")
@@ -945,23 +945,23 @@ def comparator():
     join("X", [(cascodes["XNSC1"], "d"), (loads["XPS1"], "d", column_a), (loads["XP2"], "g"),
                (cascodes["XNSC2"], "d"), (cascodes["XH"], "d", column_b), (loads["XPS2"], "d", column_b)],
          band2[6], spine=False)
-    join("O3", [(cascodes["XN3"], "d"), (cascodes["XN4"], "g"), (loads["XP3"], "d"), (loads["XP4"], "g")], band2[3])
-    pins["CMP"] = join("CMP", [(cascodes["XN4"], "d"), (loads["XP4"], "d")], band2[1], spine=False)
-    join("Q", [(cascodes["XNQ"], "d"), (loads["XK"], "g")], band2[0], spine=False)
+    join("O3", [(cascodes["XN3"], "d"), (cascodes["XN4"], "g"), (loads["XP3"], "d"), (loads["XP4"], "g")], band2[2])
+    pins["CMP"] = join("CMP", [(cascodes["XN4"], "d"), (loads["XP4"], "d")], band2[0], spine=False)
+    join("Q", [(cascodes["XNQ"], "d"), (loads["XK"], "g")], band2[5], spine=False)
     join("O2", [(loads["XP2"], "d"), (cascodes["XH"], "g"), (cascodes["XN2"], "d"), (cascodes["XN3"], "g"),
-                (loads["XP3"], "g")], band2[5], spine=False)
+                (loads["XP3"], "g")], band2[4], spine=False)
     lanes_to_caps = {}
-    lanes_to_caps["B"] = join("B", [(cascodes["XHL"], "g"), (cascodes["XNB"], "d"), (cascodes["XNB"], "g"),
+    lanes_to_caps["B"] = join("B", [(cascodes["XHL"], "g"), (cascodes["XNB"], "d", cascodes["XNB"].x0 - 0.5), (cascodes["XNB"], "g"),
                                     (cascodes["XCK"], "g"), (cascodes["XNQ"], "g"), (cascodes["XN2"], "g"),
-                                    (loads["XPC"], "d", cascodes["XHL"].g.cx)], band2[2])
+                                    (loads["XPC"], "d", cascodes["XHL"].g.cx)], band2[1])
     lanes_to_caps["T"] = join("T", [(cascodes[name], "g") for name in ("XNSC1", "XNRC", "XNSC2")] +
-                              [(loads["XPR"], "d")], band2[4])
+                              [(loads["XPR"], "d")], band2[3])
 
     # ceiling replica and the clamp switch
     band3, base = lanes(loads, base, 6)
     output, output_tap = row(block, base, "p", [
-        ("XD1", 32, 0.15, 16, "Q1", "Q1", "VCTL"), ("XD2", 1, 0.5, 1, "Q", "Q", "Q1"),
-        ("XCP", 0.42, 0.15, 1, "CG", "DD", "VCTL")], x=1.0, lvt={"XD1": "hvt", "XD2": True})
+        ("XD1", 32, 0.15, 16, "Q1", "Q1", "VCTL"), ("XD2", 0.42, 0.7, 1, "Q", "Q", "Q1"),
+        ("XCP", 1.5, 0.15, 1, "CG", "DD", "VCTL")], x=1.0, lvt={"XD1": "hvt", "XD2": True})
     rail("VCTL", output_tap)
     bridge(block, "Q1", output["XD1"], output["XD2"])
     pins["IBIAS"] = join("IBIAS", [(loads[name], "g") for name in ("XPS1", "XPR", "XPS2", "XPD", "XPB", "XPC")] +
