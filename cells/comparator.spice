@@ -68,7 +68,7 @@ XDN2 DD G SS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 p
 XDR VCTL G SR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCP CG DD VCTL VCTL sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ svt, an lvt one leaks into CG at ff_hot; wide, so CG rises on a small step of DD
 XCN CG CG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, so the clamp carries about 70 times its current
-XCK CG B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few nA, more than XCP leaks
+XCK CG B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of nA, more than the wide XCP leaks at ff_hot
 XNC VSS CG SS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Set the gain node ceiling from replicas of XP2 and XK

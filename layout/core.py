@@ -830,7 +830,7 @@ def reference():
 def comparator():
     """Common-gate zero-crossing comparator"""
     block = Block("comparator")
-    names = ["VSS", "VCTL", "G", "T", "DD", "CG", "B"]
+    names = ["VSS", "VCTL", "G", "T", "B"]
     spines = {net: -0.8 - 0.8 * k for k, net in enumerate(names)}
     heights = {net: [] for net in spines}
     pins = {}
@@ -899,7 +899,7 @@ def comparator():
     # cascodes under the loads' drain gaps, so each sense drain meets its load in one column
     band1, base = lanes(inputs, base, 7)
     load_x = {"DUM_L1": 1.0, "XPS1": 7.38, "XK": 12.96, "XPR": 15.84, "XP2": 21.6, "XPS2": 24.25, "DUM_L2": 30.63,
-              "XP3": 37.01, "XP4": 39.54, "XPD": 42.07, "XPB": 48.45, "XPC": 54.83}
+              "XP3": 37.01, "XP4": 39.54, "XPD": 42.07, "XCP": 48.45, "XPB": 50.98, "XPC": 57.36}
     column_a = load_x["XPS1"] + 4.58 + 0.5
     column_b = load_x["XPS2"] - 0.5
     cascodes, cascodes_tap = row(block, base, "n", [
@@ -911,7 +911,7 @@ def comparator():
         ("DUM_C2", 1.25, 0.5, 1, "VSS", "VSS", "VSS"),
         ("XN2", 4, 0.5, 2, "O2", "B", "VSS"), ("XN3", 2, 0.15, 1, "O3", "O2", "VSS"),
         ("XN4", 2, 0.15, 1, "CMP", "O3", "VSS"), ("XNB", 0.5, 0.5, 1, "B", "B", "VSS"),
-        ("XCK", 0.42, 8, 1, "CG", "B", "VSS"), ("XCN", 0.42, 4, 1, "CG", "CG", "VSS"),
+        ("XCK", 0.42, 2, 1, "CG", "B", "VSS"), ("XCN", 0.42, 4, 1, "CG", "CG", "VSS"),
         ("XHL", 0.42, 8, 1, "XHS", "B", "VSS"), ("XNQ", 0.5, 0.5, 1, "Q", "B", "VSS")],
         lvt=("DUM_C1", "XNSC1", "XNRC", "XNSC2", "DUM_C2"))
     dummies(cascodes, "VSS")
@@ -921,10 +921,7 @@ def comparator():
     join("DS", [(inputs["XNS1"], "d"), (inputs["XNS2"], "d"), (cascodes["XNSC1"], "s"), (cascodes["XNSC2"], "s")],
          band1[1], spine=False)
     join("DR", [(inputs["XNR"], "d"), (cascodes["XNRC"], "s")], band1[2], spine=False)
-    join("DD", [(inputs["XDN1"], "d"), (inputs["XDN2"], "d")], band1[3])
     join("VCTL", [(inputs["XDR"], "d")], band1[4])
-    join("CG", [(inputs["XNC"], "g"), (cascodes["XCK"], "d"), (cascodes["XCN"], "d"), (cascodes["XCN"], "g")],
-         band1[5])
     join("XHS", [(cascodes["XH"], "s", cascodes["XH"].x1 + 0.5), (cascodes["XHL"], "d")], band1[6], spine=False)
 
     # loads in common centroid between dummies, the ceiling device and second stage in their gaps
@@ -935,13 +932,19 @@ def comparator():
         ("XP2", 2, 0.15, 1, "O2", "X", "VCTL"), ("XPS2", 2, 4, 1, "X", "IBIAS", "VCTL"),
         ("DUM_L2", 2, 4, 1, "VCTL", "VCTL", "VCTL"),
         ("XP3", 0.84, 0.15, 1, "O3", "O2", "VCTL"), ("XP4", 6, 0.15, 2, "CMP", "O3", "VCTL"),
-        ("XPD", 2, 4, 1, "DD", "IBIAS", "VCTL"), ("XPB", 2, 4, 1, "IBIAS", "IBIAS", "VCTL"),
+        ("XPD", 2, 4, 1, "DD", "IBIAS", "VCTL"), ("XCP", 1.5, 0.15, 1, "CG", "DD", "VCTL"),
+        ("XPB", 2, 4, 1, "IBIAS", "IBIAS", "VCTL"),
         ("XPC", 0.5, 8, 1, "B", "IBIAS", "VCTL")]],
         lvt={"XK": True, "XP2": "hvt", "DUM_L1": True, "XPS1": True, "XPR": True, "XPS2": True,
              "DUM_L2": True, "XPD": True, "XPB": True, "XPC": True})
     dummies(loads, "VCTL")
     rail("VCTL", loads_tap)
     bridge(block, "X", loads["XPS1"], loads["XK"])
+
+    # clamp loop kept local: the clamp switch sits beside XPD, and DD and CG drop straight to the lower lanes
+    join("DD", [(inputs["XDN1"], "d"), (inputs["XDN2"], "d"), (loads["XPD"], "d")], band1[3], spine=False)
+    join("CG", [(inputs["XNC"], "g"), (cascodes["XCK"], "d"), (cascodes["XCN"], "d"), (cascodes["XCN"], "g"),
+                (loads["XCP"], "d")], band1[5], spine=False)
     join("X", [(cascodes["XNSC1"], "d"), (loads["XPS1"], "d", column_a), (loads["XP2"], "g"),
                (cascodes["XNSC2"], "d"), (cascodes["XH"], "d", column_b), (loads["XPS2"], "d", column_b)],
          band2[6], spine=False)
@@ -961,15 +964,14 @@ def comparator():
     band3, base = lanes(loads, base, 6)
     output, output_tap = row(block, base, "p", [
         ("XD1", 32, 0.15, 16, "Q1", "Q1", "VCTL"), ("XD2", 0.42, 0.7, 1, "Q", "Q", "Q1"),
-        ("XCP", 1.5, 0.15, 1, "CG", "DD", "VCTL")], x=1.0, lvt={"XD1": "hvt", "XD2": True})
+        ], x=1.0, lvt={"XD1": "hvt", "XD2": True})
     rail("VCTL", output_tap)
     bridge(block, "Q1", output["XD1"], output["XD2"])
     pins["IBIAS"] = join("IBIAS", [(loads[name], "g") for name in ("XPS1", "XPR", "XPS2", "XPD", "XPB", "XPC")] +
-                         [(loads["XPB"], "d")], band3[1], spine=False)
+                         [(loads["XPB"], "d", loads["XPB"].d.cx)], band3[1], spine=False)
     join("Q", [(loads["XK"], "g"), (output["XD2"], "d"), (output["XD2"], "g")], band3[2], spine=False)
-    join("DD", [(loads["XPD"], "d"), (output["XCP"], "g")], band3[3])
+    join("DD", [(loads["XPD"], "d"), (loads["XCP"], "g")], band3[3], spine=False)
     join("Q1", [(output["XD1"], "g"), (output["XD1"], "d", output["XD1"].x0 + 1.0)], band3[4], spine=False)
-    join("CG", [(output["XCP"], "d")], band3[5])
     join("VSS", [(loads["XK"], "d")], band3[0])
     band4, top = lanes(output, base, 1)
     block.box("nwell", min(loads_tap.x0, output_tap.x0) - 0.4, loads_tap.y0 - 0.3,
