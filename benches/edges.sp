@@ -4,12 +4,12 @@ Comparator edges on a slow triangle and a growing ring
 vsupply vctl 0 {vdd}
 
 * drive through 50 ohm
-* A triangle of plus and minus 150 mV at 30 mV/us for two periods returns to 0 V
-* at 46 us, then a 6.78 MHz ring grows from zero by 1 mV a cycle.
-.param tring = 46u
+* A triangle at 30 mV/us falls from +150 mV to -150 mV, rises to +75 mV and returns
+* to 0 V at 21 us, then a 6.78 MHz ring grows from zero by 1 mV a cycle.
+.param tring = 21u
 .param fring = 6.78e6
 .param growth = 6.78e3
-vtriangle triangle 0 pwl(0 150m 1u 150m 11u -150m 21u 150m 31u -150m 41u 150m 46u 0)
+vtriangle triangle 0 pwl(0 150m 1u 150m 11u -150m 18.5u 75m 21u 0)
 bring drive triangle v = time > tring ? growth*(time - tring)*sin(2*pi*fring*(time - tring)) : 0
 rsource drive vc 50
 
@@ -26,7 +26,7 @@ cwire cmp 0 15f
 con on 0 25f
 
 .save v(drive) v(vc) v(cmp) v(vctl)
-.tran 2n 49.6u
+.tran 2n 24.6u
 
 * edges of CMP through half supply, counted between crossings of the drive
 * A rising edge of CMP belongs to the falling crossing of the drive that lies between
@@ -42,7 +42,7 @@ let cc = v(cmp)
 let ss = v(drive)
 let vv = v(vc)
 let n = length(tt)
-let tring = 46u
+let tring = 21u
 let growth = 6.78e3
 
 * running counts

@@ -19,7 +19,9 @@ cwire cmp 0 15f
 .tran 1n 5u
 
 * released at the start of the fall, and a rising edge of CMP during it
+* The run stops once CMP has risen after the start of the fall.
 .control
+stop when v(cmp) > 1.3 when time > 1.05u
 run
 let half = v(vctl)[0]/2
 let tt = time
