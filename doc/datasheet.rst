@@ -105,6 +105,72 @@ Each voltage takes the code with the highest power at tt. At 1.6 V codes 4 and 5
 
 The one-shot's on-time is about 3 ns plus 1.05 ns per code step at tt for codes 4 and above, measured on a one-shot bench with an ideal 1 uA bias that is not part of the sign-off benches. At code 7 it is 1.17 times the tt value at ss_cold and 0.77 times at ff_hot.
 
+Comparator
+----------
+
+These figures come from the drawn comparator, extracted (capacitance only) and simulated in the comparator's own testbenches with the drawn reference and one-shot. The trip and release points are read on a triangle of plus and minus 150 mV at 30 mV/us through 50 ohm, and the smallest ring is the first amplitude of a ring growing by 1 mV a cycle after which CMP toggles every cycle. The trip-point spread is over 40 fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt, 1.6 V, 27 C
+     - ss_cold, 1.4 V, 0 C
+     - ff_hot, 1.8 V, 70 C
+   * - Trip delay on a 0.3 V ring (ns)
+     - 8
+     - TD_TT
+     - 7.53
+     - TD_FF
+   * - Trip point on the triangle (mV)
+     -
+     - -1.3
+     - -2.7
+     - +1.1
+   * - Release point on the triangle (mV)
+     -
+     - +6.3
+     - +4.9
+     - +7.3
+   * - Smallest ring that toggles CMP every cycle (mV)
+     -
+     - 13.5
+     - 7.5
+     - 19.5
+   * - Extra CMP edges on the triangle and the growing ring
+     - 0
+     - 1
+     - 1
+     - 0
+   * - Trip point over mismatch, mean and sigma (mV)
+     -
+     - -1.2, 1.8
+     - -2.8, 1.6
+     - +1.4, 2.6
+   * - Samples with the trip point within 12 mV
+     - 39 of 40
+     - 40 of 40
+     - 40 of 40
+     - 40 of 40
+   * - Supply current at rest with VC at 0 V (uA)
+     - 8
+     - 5.98
+     - 4.91
+     - 7.67
+   * - Sense node lowest with 1.5 V peak on VC (V)
+     - -0.15
+     - -0.164
+     - -0.177
+     - -0.134
+   * - Drop across the gain node's load with 1.5 V peak on VC (V)
+     - 1.95
+     - 1.74
+     - 1.56
+     - 1.89
+
+The extra edge at tt and ss_cold is a low pulse of about 7 ns on CMP at the first cycle of a growing ring that releases the comparator, and the sense node at tt and ss_cold falls below its limit. Both rows are open.
+
 Area
 ----
 
