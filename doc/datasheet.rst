@@ -120,9 +120,9 @@ These figures come from the drawn comparator, extracted (capacitance only) and s
      - ff_hot, 1.8 V, 70 C
    * - Trip delay on a 0.3 V ring (ns)
      - 8
-     - TD_TT
+     - 6.64
      - 7.53
-     - TD_FF
+     - 6.02
    * - Trip point on the triangle (mV)
      -
      - -1.3
@@ -174,7 +174,7 @@ The extra edge at tt and ss_cold is a low pulse of about 7 ns on CMP at the firs
 Area
 ----
 
-The drawn cells measure 6527.6 um2 (comparator), 7582.5 um2 (one-shot) and 7954.4 um2 (reference), as ``signoff run signoff/core.toml`` prints them. The half-bridge and the sequencer are not drawn yet.
+The drawn cells measure 6153.7 um2 (comparator), 7582.5 um2 (one-shot) and 7954.4 um2 (reference), as ``signoff run signoff/core.toml`` prints them. The half-bridge and the sequencer are not drawn yet.
 
 Limitations
 -----------

@@ -121,7 +121,7 @@ Wide clamp switch leaking at ff_hot
    A clamp driver XCP of w = 1.5 um instead of 0.42 um lifts CG on a smaller step of DD. At ff_hot, however, DD sits about 80 mV below VCTL at the trip point, and the wider XCP leaked enough to hold CG at 0.34 V there, with the clamp close to conducting. XCK, which parks CG, is now l = 2 um instead of 8 um, and CG sits at 0.06 V at the trip point at ff_hot.
 
 Late release on a small ring
-   On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. At the first cycle that releases at all, the release comes just after the next falling crossing, and CMP gives a low pulse of about 7 ns. The full-unit sink left 1 extra edge at tt and ss_cold and none at ff_hot. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. The row stays open in signoff/pending.
+   On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. The gain node integrates that difference over the positive half-wave, so a marginal release always completes near the next falling crossing. At the first cycle that releases at all, it comes just after that crossing, and CMP gives a low pulse of about 7 ns. A floor that holds the gain node near the threshold after a trip, as the ceiling does before it, would shorten the release, but it would add its current to the rest current. The full-unit sink left 1 extra edge at tt and ss_cold and none at ff_hot. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. The row stays open in signoff/pending.
 
 Charge bench
 ------------
