@@ -92,7 +92,7 @@ XD1_13 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XD1_14 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1_15 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1_16 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 Q Q Q1 VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weaker than XK, which lowers the ceiling at ss_cold
+XD2 Q Q Q1 VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weaker than XK, which lowers the ceiling at ss_cold
 XNQ Q B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XK VSS Q X VCTL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -963,7 +963,7 @@ def comparator():
     # ceiling replica and the clamp switch
     band3, base = lanes(loads, base, 6)
     output, output_tap = row(block, base, "p", [
-        ("XD1", 32, 0.15, 16, "Q1", "Q1", "VCTL"), ("XD2", 0.42, 0.7, 1, "Q", "Q", "Q1"),
+        ("XD1", 32, 0.15, 16, "Q1", "Q1", "VCTL"), ("XD2", 0.42, 0.5, 1, "Q", "Q", "Q1"),
         ], x=1.0, lvt={"XD1": "hvt", "XD2": True})
     rail("VCTL", output_tap)
     bridge(block, "Q1", output["XD1"], output["XD2"])
