@@ -120,34 +120,34 @@ These figures come from the drawn comparator, extracted (capacitance only) and s
      - ff_hot, 1.8 V, 70 C
    * - Trip delay on a 0.3 V ring (ns)
      - 8
-     - 6.64
-     - 7.53
-     - 6.02
+     - 6.88
+     - 7.64
+     - 6.29
    * - Trip point on the triangle (mV)
      -
-     - -1.3
-     - -2.7
-     - +1.1
+     - -1.7
+     - -2.9
+     - -0.1
    * - Release point on the triangle (mV)
      -
-     - +6.3
+     - +6.2
      - +4.9
-     - +7.3
+     - +7.2
    * - Smallest ring that toggles CMP every cycle (mV)
      -
      - 13.5
      - 7.5
-     - 19.5
+     - 18.5
    * - Extra CMP edges on the triangle and the growing ring
      - 0
      - 1
      - 1
-     - 0
+     - 1
    * - Trip point over mismatch, mean and sigma (mV)
      -
-     - -1.2, 1.8
-     - -2.8, 1.6
-     - +1.4, 2.6
+     - -1.8, 1.7
+     - -3.0, 1.6
+     - -0.1, 1.8
    * - Samples with the trip point within 12 mV
      - 39 of 40
      - 40 of 40
@@ -156,20 +156,20 @@ These figures come from the drawn comparator, extracted (capacitance only) and s
    * - Supply current at rest with VC at 0 V (uA)
      - 8
      - 5.98
-     - 4.91
-     - 7.67
+     - 4.93
+     - 7.68
    * - Sense node lowest with 1.5 V peak on VC (V)
      - -0.15
      - -0.164
      - -0.177
-     - -0.134
+     - -0.133
    * - Drop across the gain node's load with 1.5 V peak on VC (V)
      - 1.95
      - 1.74
      - 1.56
      - 1.89
 
-The extra edge at tt and ss_cold is a low pulse of about 7 ns on CMP at the first cycle of a growing ring that releases the comparator, and the sense node at tt and ss_cold falls below its limit. Both rows are open.
+The extra edge is a low pulse of about 7 ns on CMP at the first cycle of a growing ring that releases the comparator, and the sense node at tt and ss_cold falls below its limit. Both rows are open.
 
 Area
 ----

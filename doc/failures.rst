@@ -112,16 +112,16 @@ Edges counted in the wrong window
    The first edges bench counted a rising edge of CMP between two falling crossings of the drive. At ff_hot, where the trip point is about +1 mV, CMP rose 29 ns before the drive crossed zero and the edge was charged to the previous window as an extra one. Each edge is now counted between the crossings of the opposite kind, so an edge that comes early for an offset stays with its crossing.
 
 Rest current over budget with a full-unit sink
-   A second-stage sink of one full unit (XN2, w = 4 um, nf = 2) instead of half a unit releases CMP sooner on a small ring, but the comparator parks tripped with VC at rest, where XN2 carries its whole current. In a trial with VC held at 0 V the rest current at ff_hot rose from 7.5 to 8.3 uA on the extraction, above the 8 uA budget. The bias branch of the sinks (XPC and XNB) now runs at an eighth of a unit at the same current density, so B and every sink stay as they were, and the standby bench reads 7.67 uA at ff_hot.
+   A second-stage sink of one full unit (XN2, w = 4 um, nf = 2) instead of half a unit releases CMP sooner on a small ring, but the comparator parks tripped with VC at rest, where XN2 carries its whole current. In a trial with VC held at 0 V the rest current at ff_hot rose from 7.5 to 8.3 uA on the extraction, above the 8 uA budget. The bias branch of the sinks (XPC and XNB) now runs at an eighth of a unit at the same current density, so B and every sink stay as they were, and the standby bench reads 7.68 uA at ff_hot.
 
 Gain node ceiling high at ss_cold
-   At ss_cold the gain node X idled at 0.86 V while the second stage switched only once X had fallen to about 0.42 V, because the ceiling device XK runs at eight times the current density of its replica XD2 and with its source well below its body. X had to slew 0.44 V, and the extracted trip delay at ss_cold was 7.9 ns. XD2 is now w = 0.42 um, l = 0.7 um, which lowers the ceiling at every corner, and the buffers XN3 and XP4 are wider. The extracted trip delay at ss_cold came down to 7.53 ns. The ceiling stays far enough above the threshold at ff_hot that the trip point moved by less than 2 mV there. A replica of l = 1 um gave 7.52 ns in a trial of the comparator with an ideal ring, but moved the trip point at ff_hot by 4 mV, and was not kept.
+   At ss_cold the gain node X idled at 0.86 V while the second stage switched only once X had fallen to about 0.42 V, because the ceiling device XK runs at eight times the current density of its replica XD2 and with its source well below its body. X had to slew 0.44 V, and the extracted trip delay at ss_cold was 7.9 ns. XD2 is now w = 0.42 um instead of 1 um, which lowers the ceiling at every corner, and the buffers XN3 and XP4 are wider. The extracted trip delay at ss_cold came down to 7.64 ns. A replica of l = 0.7 um gave 7.53 ns, but in one of 40 mismatch samples at ff_hot it put the ceiling at the second stage's threshold, and that sample tripped at +10.3 mV (+5.1 mV with l = 0.5 um), so the shorter replica was kept.
 
 Wide clamp switch leaking at ff_hot
    A clamp driver XCP of w = 1.5 um instead of 0.42 um lifts CG on a smaller step of DD. At ff_hot, however, DD sits about 80 mV below VCTL at the trip point, and the wider XCP leaked enough to hold CG at 0.34 V there, with the clamp close to conducting. XCK, which parks CG, is now l = 2 um instead of 8 um, and CG sits at 0.06 V at the trip point at ff_hot.
 
 Late release on a small ring
-   On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. The gain node integrates that difference over the positive half-wave, so a marginal release always completes near the next falling crossing. At the first cycle that releases at all, it comes just after that crossing, and CMP gives a low pulse of about 7 ns. A floor that holds the gain node near the threshold after a trip, as the ceiling does before it, would shorten the release, but it would add its current to the rest current. The full-unit sink left 1 extra edge at tt and ss_cold and none at ff_hot. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. The row stays open in signoff/pending.
+   On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. The gain node integrates that difference over the positive half-wave, so a marginal release always completes near the next falling crossing. At the first cycle that releases at all, it comes just after that crossing, and CMP gives a low pulse of about 7 ns. A floor that holds the gain node near the threshold after a trip, as the ceiling does before it, would shorten the release, but it would add its current to the rest current. The full-unit sink left 1 extra edge at every corner, and none at ff_hot only with the lower ceiling that was not kept. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. The row stays open in signoff/pending.
 
 Charge bench
 ------------
@@ -139,7 +139,7 @@ Comparator gain node on a long lane
    The first drawing put the gain node X on a lane across the whole block, 16.9 fF, and the extracted trip delay at ss_cold was 9.1 ns. The loads and cascodes were aligned in two columns and the lanes reordered, which brought X to 9.2 fF and the delay to 7.935 ns.
 
 Comparator clamp loop slowed by its wiring
-   On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF). The clamp driver XCP now sits in the load row beside XPD, and DD and CG each run on one lane with no spine (9.3 and 8.1 fF). With the wider XCP the sense node now falls to -0.164 and -0.177 V at tt and ss_cold, still short of -0.15 V, and to -0.134 V at ff_hot. The detector that releases the clamp is limited by its own current, and twice that current, which gave -0.167 V at tt before the rerouting, would put the rest current at ff_hot about 0.45 uA above its 8 uA budget.
+   On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF). The clamp driver XCP now sits in the load row beside XPD, and DD and CG each run on one lane with no spine (9.3 and 8.1 fF). With the wider XCP the sense node now falls to -0.164 and -0.177 V at tt and ss_cold, still short of -0.15 V, and to -0.133 V at ff_hot. The detector that releases the clamp is limited by its own current, and twice that current, which gave -0.167 V at tt before the rerouting, would put the rest current at ff_hot about 0.45 uA above its 8 uA budget.
 
 Comparator gain node beside the second stage's output
    The gain node X and the second stage's output O2 ran on adjacent lanes. On the extraction 1.28 fF joined them, and in a trial that removed it the trip delay at ss_cold fell by 0.4 ns, because O2 swings against X while it falls. O2 now runs two lanes away, between static nets. Most of the coupling is at XP2 and XH themselves, so 1.12 fF remains.
