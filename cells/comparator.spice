@@ -72,10 +72,11 @@ XCK CG B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 
 XNC VSS CG SS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Set the gain node ceiling from replicas of XP2 and XK
-* XD1 runs at 1/64 of the finger current of XP2 at its threshold, so X idles
-* about 0.2 V above that threshold at ff_hot, where XK would otherwise take part
-* of the load current at the trip. At ss_cold the chain runs out of headroom and
-* XK sits with its gate near VSS, about 0.3 V above the threshold.
+* XD1 runs at 1/128 of the finger current of XP2 at its threshold, so X idles
+* above that threshold at ff_hot, where XK would otherwise take part of the load
+* current at the trip. XD2 is narrower than XK, which pulls the ceiling down at
+* every corner and shortens the slew of X at ss_cold. A longer XD2 put the ceiling
+* of some mismatch samples on the threshold at ff_hot.
 XD1_1 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1_2 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD1_3 Q1 Q1 VCTL VCTL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
