@@ -142,4 +142,4 @@ Comparator clamp loop slowed by its wiring
    On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF). The clamp driver XCP now sits in the load row beside XPD, and DD and CG each run on one lane with no spine (9.3 and 8.1 fF). With the wider XCP the sense node now falls to -0.164 and -0.177 V at tt and ss_cold, still short of -0.15 V, and to -0.133 V at ff_hot. The detector that releases the clamp is limited by its own current, and twice that current, which gave -0.167 V at tt before the rerouting, would put the rest current at ff_hot about 0.45 uA above its 8 uA budget.
 
 Comparator gain node beside the second stage's output
-   The gain node X and the second stage's output O2 ran on adjacent lanes. On the extraction 1.28 fF joined them, and in a trial that removed it the trip delay at ss_cold fell by 0.4 ns, because O2 swings against X while it falls. O2 now runs two lanes away, between static nets. Most of the coupling is at XP2 and XH themselves, so 1.12 fF remains.
+   The gain node X and the second stage's output O2 ran on adjacent lanes. On the extraction 1.28 fF joined them, and in a trial that removed it the trip delay at ss_cold fell by 0.4 ns, because O2 swings against X while it falls. O2 now runs two lanes away, between static nets, but 1.12 fF remains, so most of the coupling lies outside the lanes.
