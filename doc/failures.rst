@@ -145,12 +145,10 @@ Comparator gain node on a long lane
    The first drawing put the gain node X on a lane across the whole block, 16.9 fF, and the extracted trip delay at ss_cold was 9.1 ns. The loads and cascodes were aligned in two columns and the lanes reordered, which brought X to 9.2 fF and the delay to 7.935 ns.
 
 Comparator clamp loop slowed by its wiring
-   On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic, and CMP gave extra edges on a growing ring. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF), and the second stage's half-unit sink released CMP late. Both rows stay listed in signoff/pending until the rerouted clamp and a full-unit sink are run at every corner.
+   On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF). The clamp driver XCP now sits in the load row beside XPD, and DD and CG each run on one lane with no spine (9.3 and 8.1 fF). With the wider XCP the sense node now falls to -0.164 and -0.177 V at tt and ss_cold, still short of -0.15 V, and to -0.133 V at ff_hot. The detector that releases the clamp is limited by its own current, and twice that current, which gave -0.167 V at tt before the rerouting, would put the rest current at ff_hot about 0.45 uA above its 8 uA budget.
 
 Detector risers crowded after the resize
    With the detector mirror shortened to l = 1 um, the devices after it in the switch row moved 2 um to the left, and the drawing script refused a QB riser 0.7 um from a DO pad. The sixteen-unit tail then put its drain riser beside XMD2's gate riser on VTH. XMN2 keeps its old place in the row, and the tail's drain is lifted 2 um inside its own track.
-
-   On the extraction the sense node fell to -0.21 V with 1.5 V peak on VC, against -0.125 V on the schematic. DD and CG ran out to the supply columns and back (21.5 and 19.7 fF). The clamp driver XCP now sits in the load row beside XPD, and DD and CG each run on one lane with no spine (9.3 and 8.1 fF). With the wider XCP the sense node now falls to -0.164 and -0.177 V at tt and ss_cold, still short of -0.15 V, and to -0.133 V at ff_hot. The detector that releases the clamp is limited by its own current, and twice that current, which gave -0.167 V at tt before the rerouting, would put the rest current at ff_hot about 0.45 uA above its 8 uA budget.
 
 Comparator gain node beside the second stage's output
    The gain node X and the second stage's output O2 ran on adjacent lanes. On the extraction 1.28 fF joined them, and in a trial that removed it the trip delay at ss_cold fell by 0.4 ns, because O2 swings against X while it falls. O2 now runs two lanes away, between static nets, but 1.12 fF remains, so most of the coupling lies outside the lanes.
