@@ -1,11 +1,12 @@
 * Code pins of the macro
 
-* on-time code for the battery voltage, chosen at tt and used unchanged at every corner
-* (1.4 V and below: 5, 1.6 V: 4, 1.8 V: 4)
-.param code = {vdd < 1.5 ? 5 : (vdd < 1.7 ? 4 : 4)}
+* on-time code for the battery voltage, the same at every corner
+* The half-bridge ends each drain at zero coil current, so the code is only the upper
+* bound and is set to the longest, which outlasts the zero current at every corner.
+.param code = {vdd < 1.5 ? 15 : (vdd < 1.7 ? 15 : 15)}
 
-* a drain every three tank cycles
-.param ncyc = 2
+* a drain every four tank cycles
+.param ncyc = 3
 
 * bits
 .param ton0bit = {floor(code/1) - 2*floor(code/2)}

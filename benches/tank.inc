@@ -11,7 +11,7 @@ vctlmeter vbat vctl 0
 lcoil lx coil 1.5u
 resr coil emf {esr}
 vemf emf vc sin(0 0.118 6.78e6)
-ctune vc vmid 385p
+ctune vc vmid 395p
 
 * VMID decoupled at half the battery
 rmidtop vbat vmid 1meg
