@@ -9,6 +9,7 @@ vbattery battery 0 {vdd}
 .include pins.inc
 
 .save v(lx) v(vc) v(vbat) i(vbatmeter) i(vctlmeter)
+.save v(xdut.xhb.ng) v(xdut.xhb.pg) v(xdut.xhb.lxb) v(xdut.xhb.zd) v(xdut.xhb.zg)
 .tran 0.2n 3.8u
 
 * figures over 12 tank cycles, a whole number of drain periods
@@ -25,12 +26,44 @@ meas tran vcmax max v(vc) from=2.0301u to=3.8u
 meas tran vcmin min v(vc) from=2.0301u to=3.8u
 let net_power = power_w*1e6
 let controller = controller_a*1e6
+
+* largest voltage across any terminal pair of a 1.8-V device on LX: MG, MO, the LX
+* sense inverter and the zero-current sense device
+let stress = abs(v(lx))
+let pair = abs(v(lx) - v(xdut.xhb.ng))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.ng))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(lx) - v(vbat))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(lx) - v(xdut.xhb.pg))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.pg) - v(vbat))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.lxb) - v(lx))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.lxb) - v(vbat))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.lxb))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.zd) - v(lx))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.zg) - v(lx))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.zd) - v(xdut.xhb.zg))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.zd) - v(vbat))
+let stress = stress + (pair - stress)*(pair gt stress)
+let pair = abs(v(xdut.xhb.zg) - v(vbat))
+let stress = stress + (pair - stress)*(pair gt stress)
+meas tran devicemax max stress from=2.0301u to=3.8u
 echo "net_power_uw = $&net_power"
 echo "controller_ua = $&controller"
 echo "lx_max_v = $&lxmax"
 echo "lx_min_v = $&lxmin"
 echo "vc_max_v = $&vcmax"
 echo "vc_min_v = $&vcmin"
+echo "lx_device_max_v = $&devicemax"
 .endc
 
 .end
