@@ -4,10 +4,10 @@
 
 * power switches
 XMG LX NG VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=176.9 pd=34.8 ps=55.38  $ 0.72 ohm at tt from the kit's 870 ohm um
-* MO at l = 0.18 um leaks about 25 nA at ff_hot with the battery across it, against
-* 7 uA at 0.15 um, and it blocks VBAT through most of every cycle and the whole
-* standby. The extra width keeps it near 7 ohm at ff_hot, so LX stays under 1.95 V
-* with 14 mA flowing at the start of a drain at 4.8 ohm.
+* MO at l = 0.18 um leaks 25 nA at ff_hot with the battery across it, against 6.3 uA
+* at 0.15 um, and it blocks VBAT through most of every cycle and the whole standby.
+* The extra width keeps it at 6.4 ohm at ff_hot (7.8 ohm at tt), so LX stays under
+* 1.95 V with about 16 mA flowing at the start of a drain at 4.8 ohm.
 XMO LX PG VBAT VBAT sky130_fd_pr__pfet_01v8 w=560 l=0.18 nf=56 ad=81.2 as=84.1 pd=16.24 ps=36.82
 
 * slow LX edges
