@@ -71,7 +71,7 @@ XP2P PG PG1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 p
 * tank and never ends with current still lifting LX onto MO's drain diode. LX sits
 * below VBAT until MO is on, so the stop is armed only once LX has passed VBAT.
 * The sense device's source is LX, so it reads the drop across MO. With equal sinks the
-* stop reaches MO 1.2 to 4.5 mA after the current reverses (ff_hot to ss_cold), and that
+* stop reaches MO 0.9 to 4 mA after the current reverses (ff_hot to ss_cold), and that
 * small reverse current pulls LX down before MG closes, the safe direction for LX.
 XZBP ZB ONB VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XZBN ZB ZB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,9 +81,6 @@ XZS ZD ZG LX VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 XZN1 ZG ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the bias in each side
 XZN2 ZD ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XZDR ZD ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds ZD low between drains
-* XZDR's channel charge pulled ZD 0.14 V below VSS as ON rose, 1.94 V from the sense
-* device's drain to its well at ff_hot. A dummy on ON takes the charge back.
-XZDD ZD ON ZD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XZI1N ZDB ZD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XZI1P ZDB ZD VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XZI2N ABOVE ZDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
