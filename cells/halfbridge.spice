@@ -13,8 +13,8 @@ XMO LX PG VBAT VBAT sky130_fd_pr__pfet_01v8 w=560 l=0.18 nf=56 ad=81.2 as=84.1 p
 * slow LX edges
 * 4.1 pF on LX, with the switches' own, holds the coil's lift of LX to about 2.5 V/ns,
 * so MO is on before LX passes VBAT even at ss_cold, where the path from the LX sense
-* to MO's gate takes 0.5 ns. Without it LX rose past 2.6 V onto MO's drain diode at
-* every drain. Each added unit costs about 5 uW at tt, because MG discharges it.
+* to MO's gate takes 0.5 ns. Without them LX reaches 2.67 V on MO's drain diode at
+* tt. They cost 7.5 uW at tt, because MG discharges them at the end of every drain.
 XCLX1 LX VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCLX2 LX VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
