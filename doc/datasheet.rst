@@ -1,7 +1,7 @@
 STRAYCOILCHARGER datasheet
 ==========================
 
-STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link through an off-chip series tank. The ground switch MG holds LX at VSS while the tank rings. Every NCYC+1 cycles, at the falling zero crossing of VC, the one-shot opens MG and closes the battery switch MO for the coded on-time, and the coil current flows into the battery. Every figure on this page is from schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads. No block is drawn yet, so none comes from an extracted layout, and none comes from the model, which is not built yet.
+STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link through an off-chip series tank. The ground switch MG holds LX at VSS while the tank rings. Every NCYC+1 cycles, at the falling zero crossing of VC, the one-shot opens MG and closes the battery switch MO, and the coil current flows into the battery until it reaches zero or the coded on-time ends, whichever comes first. Every figure on this page is from simulation in ngspice with the kit's models, junction areas and estimated wire loads, and each section says whether it comes from the schematic or the extracted core. None comes from the model, which is not built yet.
 
 Application circuit
 -------------------
@@ -18,20 +18,14 @@ Connect the coil between LX and the tuning capacitor C_R, and C_R to VMID. VC is
      - 1.5 uH
      - Q of 9.5 at 6.7 ohm
    * - C_R
-     - 385 pF
-     - free resonance at 6.62 MHz, 2.4% below the link (see Tuning)
+     - 395 pF
+     - free resonance at 6.54 MHz, 3.6% below the link
    * - NCYC[3:0]
-     - 2
-     - a drain every 3 tank cycles
-   * - TON[3:0] at 1.4 V
-     - 5
-     - chosen at tt, the same at every corner
-   * - TON[3:0] at 1.6 V
-     - 4
-     - chosen at tt, the same at every corner
-   * - TON[3:0] at 1.8 V
-     - 4
-     - chosen at tt, the same at every corner
+     - 3
+     - a drain every 4 tank cycles
+   * - TON[3:0]
+     - 15
+     - at every battery voltage and corner, so the zero-current stop ends each drain
 
 Performance
 -----------
@@ -46,24 +40,29 @@ Performance
      - ff_hot, 1.8 V, 70 C
    * - Net battery power at 6.7 ohm (uW)
      - 100 at tt, 65 at every corner
-     - 144.3
-     - 138.5
-     - 113.7
+     - 110.9
+     - 99.3
+     - 91.7
    * - Ideality index
      -
-     - 0.56
-     - 0.53
-     - 0.44
+     - 0.43
+     - 0.38
+     - 0.35
+   * - Net battery power at 4.8 ohm (uW)
+     -
+     - 185.5
+     - 169.4
+     - 165.7
    * - Net battery power with a 1.3 V battery (uW)
      - 65 (stretch)
-     - 140.4
-     - 133.8
-     - 122.1
+     - not run
+     - not run
+     - not run
    * - Controller current, sequencer included (uA)
      - 20 at tt
-     - 12.4
-     - 10.2
-     - 15.7
+     - 14.3
+     - 11.2
+     - 21.5
    * - Comparator trip delay on a 0.3 V ring (ns)
      - 8
      - 5.78
@@ -81,18 +80,100 @@ Performance
      - 4.31
    * - VC lowest and highest while charging (V)
      -
-     - -0.66, 0.71
-     - -0.62, 0.68
-     - -0.69, 0.73
+     - -0.73, 0.76
+     - -0.75, 0.77
+     - -0.72, 0.75
    * - LX highest while charging (V)
      -
-     - 2.70
-     - 2.52
-     - 2.69
+     - 1.69
+     - 1.71
+     - 1.87
+   * - Largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V)
+     - 1.95
+     - 1.73, 1.73
+     - 1.72, 1.86
+     - 1.94, 1.94
+   * - Drains from 1 us after the link is lost
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Battery current from 1 us after the link is lost (uA)
+     - 20
+     - 15.2
+     - 11.7
+     - 16.1
+   * - Battery current with no link (uA)
+     - 20
+     - 9.7
+     - 7.1
+     - 14.7
 
-These figures come from ``signoff run signoff/straycoilcharger.toml``, on the schematic. At ss_cold, 40 of 40 mismatch samples trip within 12 mV of zero, and the reference current's sigma over mean is 0.022. A fast part at 1.4 V and 70 C with the 1.4 V code delivers 125.7 uW.
+The trip-delay, first-drain and reference rows come from ``signoff run signoff/straycoilcharger.toml`` on the schematic, before the zero-current stop. Every other row comes from ``signoff sim`` runs of the charge, linkloss and nolink benches, with the comparator, one-shot and reference simulated from their extracted layout and the half-bridge and sequencer from their schematics. The stretch rows at 1.3 V were not run with this design, so that row is empty. At ss_cold, 40 of 40 mismatch samples trip within 12 mV of zero, and the reference current's sigma over mean is 0.022. A fast part at 1.4 V and 70 C delivers 109.3 uW.
 
 The ideality index is the net battery power over the 260 uW that the 118 mV EMF offers a matched load at 6.7 ohm.
+
+Half-bridge timing
+------------------
+
+The figures below are from the half-bridge's schematic. The half-bridge bench starts the tank at a falling crossing of VC with 13 mA in the coil, the current at the start of a drain on the charge bench at tt, and drives ON through the one-shot's output stage. The dead times are taken between the half-supply crossings of the two gates. A body diode counts as conducting while LX is more than 0.4 V above VBAT or below VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt, 1.6 V, 27 C
+     - ss_cold, 1.4 V, 0 C
+     - ff_hot, 1.8 V, 70 C
+   * - Dead time, MG off to MO on (ns)
+     - 0.62
+     - 0.80
+     - 0.53
+   * - Dead time, MO off to MG on (ns)
+     - 0.44
+     - 0.77
+     - 0.33
+   * - Body-diode conduction in a drain (ns)
+     - 0
+     - 0
+     - 0
+   * - Drain, MO on to MO off (ns)
+     - 12.0
+     - 15.0
+     - 10.1
+   * - Reverse coil current when MO opens (mA)
+     - 2.1
+     - 4.0
+     - 0.9
+
+MO turns on while LX is still rising, so LX passes VBAT with MO already conducting and neither diode conducts. The zero-current stop reaches MO shortly after the coil current reverses. That small reverse current pulls LX down during the second dead time, so LX never rises onto MO's drain diode at the end of a drain.
+
+Power budget
+------------
+
+The half-bridge carries three means against the device limit and the link loss, and each one costs power. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Means
+     - Without (uW)
+     - With (uW)
+     - Cost (uW)
+   * - Zero-current stop, with code 15, NCYC = 3 and C_R = 395 pF (without: codes 5, 4, 4, NCYC = 2, C_R = 385 pF)
+     - 125.9
+     - 110.9
+     - 15.0
+   * - 4.1 pF MIM capacitor on LX
+     - 118.4
+     - 110.9
+     - 7.5
+   * - MO at w = 560 um, l = 0.18 um (without: 400 um, 0.15 um)
+     - 110.8
+     - 110.9
+     - -0.1
+
+The zero-current stop costs most, because a drain now runs until the coil current reaches zero instead of ending at the on-time of highest power, and the reverse current that flows before the stop reaches MO (about 2 mA at tt) goes back to the tank. The capacitor on LX costs 7.5 uW because MG discharges it at the end of every drain. Without it LX reaches 2.67 V at tt. The longer, wider MO costs nothing that the charge bench resolves at tt. At ff_hot the old MO leaks 6.3 uA with the battery across it, about 11 uW, and the new one 25 nA (operating point of MO alone). A third capacitor unit with a larger MO driver read 106.5 uW at tt and was not kept. The detector draws current only while ON is high.
 
 Tuning
 ------
@@ -101,7 +182,7 @@ The codes and C_R were chosen with the charge bench at tt by ``make sweep``, whi
 
 .. image:: tuning.png
 
-Each voltage takes the code with the highest power at tt. At 1.6 V codes 4 and 5 differ by 0.03 uW, and the shorter code 4 is used, because the one-shot runs up to 17% long at ss_cold. A tank tuned exactly to 6.78 MHz (367 pF) gives 136 uW at 1.6 V and code 4, against 144 uW at 385 pF. The sweep shows the optimum, and its cause was not analysed.
+The sweep was made before the zero-current stop, with a drain every 3 cycles, and is kept as a record. With the stop in place every voltage uses code 15, the longest, so that the stop ends each drain. Before the stop, each voltage took the code with the highest power at tt. At 1.6 V codes 4 and 5 differ by 0.03 uW, and the shorter code 4 was used, because the one-shot runs up to 17% long at ss_cold. A tank tuned exactly to 6.78 MHz (367 pF) gives 136 uW at 1.6 V and code 4, against 144 uW at 385 pF. The sweep shows the optimum, and its cause was not analysed.
 
 The one-shot's on-time is about 3 ns plus 1.05 ns per code step at tt for codes 4 and above, measured on a one-shot bench with an ideal 1 uA bias that is not part of the sign-off benches. At code 7 it is 1.17 times the tt value at ss_cold and 0.77 times at ff_hot.
 
@@ -113,6 +194,5 @@ The drawn cells measure 6527.6 um2 (comparator), 7582.5 um2 (one-shot) and 7954.
 Limitations
 -----------
 
-- There is no reverse-current detector yet. After a loss of the link, fixed drains can return charge to the tank.
-- LX rises to about 2.7 V for a fraction of a nanosecond at each drain edge, while the coil lifts it onto MO's drain diode before MO turns on. The time above 1.95 V is not measured yet.
+- The largest voltage across a 1.8-V device on LX is 1.94 V at ff_hot, 10 mV under the limit. It comes from the zero-current sense device, whose drain falls about 0.14 V below VSS as ON rises, while LX itself peaks at 1.87 V.
 - The comparator's systematic trip point is +7 mV at tt and +9 mV at ff_hot (about -1 mV at ss_cold), so its mismatch margin is smallest at the fast corners, where no Monte Carlo run is made.

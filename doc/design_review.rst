@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
      - The coil lifts LX past VBAT within 0.2 ns, and MO's drain diode then carries 5 to 11 mA for the rest of each dead time, 15 to 40 uW that the budget and the model left out.
      - high
      - MO turns on once LX has passed VBAT/2 (a sense inverter on LX gates the MO driver), MG after a fixed non-overlap. The budget has its own line, and the model takes the dead times from the half-bridge bench.
-     - The charge bench (exists). A half-bridge bench printing both dead times and the diode conduction time, and the model, are not built yet.
+     - The charge bench (exists). The half-bridge bench prints both dead times and the diode conduction time at each corner (exists). The model is not built yet.
    * - R3
      - A one-shot timed by C times a fixed threshold over the reference current stretches 1.3 to 1.9 times at ss_cold, past the point where the coil current reverses.
      - high
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
    * - R4
      - With the EMF gone and NCYC = 1, fixed drains reverse the coil current, and the receiver settles into drains at 4.5 MHz that draw about 100 uW from the battery.
      - high
-     - A reverse-current detector in the half-bridge opens MO when the coil current reaches zero.
-     - Not built yet. The detector and the link-loss cases of the charge bench are listed in signoff/pending.
+     - A zero-current detector in the half-bridge ends the one-shot's pulse when the coil current reaches zero, once LX has passed VBAT, and a drain that never passes VBAT is given up.
+     - Rows link_loss_drains and link_loss_current on the linkloss bench, and standby_current on the nolink bench (exist).
    * - R5
      - Built from kit figures, MG, MO and the switched charge leave the 100 uW row without margin at a drain every 2 cycles.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
      - Between the coil lifting LX and MO turning on, LX sits at VBAT plus a diode drop, about 2.6 V at ff_hot, across MG's drain.
      - medium
      - The adaptive MO turn-on of R2 and the zero-current stop of R4.
-     - The charge bench prints the extremes of LX (exists). The time above 1.95 V per drain and the ESR sweep are not built yet.
+     - Rows lx_device_stress and lx_device_stress_low_esr on the charge bench, the largest voltage across any 1.8-V device on LX at 6.7 and 4.8 ohm (exist). The ESR sweep is not built yet.
    * - R9
      - At 0.74 uA a first stage with a 20 kohm input resistor and 15 to 25 fF on its gain node takes 4.9 to 8.3 ns at ss_cold on a 0.3 V tank.
      - medium

@@ -111,11 +111,38 @@ More sense current did not speed the trip
 Edges counted in the wrong window
    The first edges bench counted a rising edge of CMP between two falling crossings of the drive. At ff_hot, where the trip point is about +1 mV, CMP rose 29 ns before the drive crossed zero and the edge was charged to the previous window as an extra one. Each edge is now counted between the crossings of the opposite kind, so an edge that comes early for an offset stays with its crossing.
 
+Half-bridge
+-----------
+
+Every drain given up at once
+   The delay that sets how long a drain may take to pass VBAT had its load device connected by the drain, a junction of a few femtofarads, instead of by the gate. The delayed ON rose 0.7 ns after ON, before LX had passed VBAT, and every drain was given up with MO never on. The load is now a gate, and the delay device is l = 8 um, which gives 6 to 11 ns over the corners.
+
+Zero-current detector blind at the start of a drain
+   The detector's bias came from an l = 2 um device into wide mirror gates and took about 3 ns to settle, while the rise of LX kicked the common gate up through the sense device's overlap. The pass of VBAT was seen 3.5 ns into the drain at tt, close to the give-up time. The bias device is now l = 0.5 um with small mirror units, and the pass is seen 2 to 4 ns after ON, against a give-up at 6 to 11 ns.
+
+Soft zero-current decision
+   With an l = 0.15 um pair and l = 0.5 um sinks the detector's gain was about 10. Its output fell slowly over the last 20 mV of LX above VBAT and crossed the inverter's threshold only with LX 11 mV below VBAT, so MO opened with 2.5 mA of reverse current at tt. The pair is now l = 0.5 um with l = 1 um sinks, which roughly doubles the gain. The stop now reaches MO 2.1 mA after the current reverses at tt, 0.9 mA at ff_hot and 4.0 mA at ss_cold, in the half-bridge bench at 13 mA.
+
+Stop ahead of zero current at ff_hot
+   A sink 10% wider on the output side, meant to make up for the delay of the stop, moved the trip point about 20 mV above VBAT at ff_hot. Drains there ended with 2 mA still flowing, and LX rose to 1.93 V while MG waited for MO to open. The sinks are now equal, so the stop always lands just after the current reverses, which pulls LX down. A wider bias device did the same at tt and ff_hot and was not kept.
+
+Detector output below VSS
+   The charge bench's largest device voltage at ff_hot is 1.94 V, from the zero-current sense device's drain to its well at VBAT, while LX itself peaks at 1.87 V. The device that parks ZD at VSS between drains dumps its channel charge onto ZD as ON rises, and ZD, a node of a few femtofarads, falls to about -0.14 V. A dummy device of the same size, gated by ON with its drain and source on ZD, took the charge back and brought the figure at ff_hot to 1.87 V. Its load on ZD let 0.3 to 0.5 mA more reverse current flow before each stop, which cost 2.3 uW at tt and 4.4 uW at ss_cold, and at ff_hot the ring left after a loss of the link kept the comparator toggling into the link-loss window, so the battery current there read 22.4 uA against 20. The dummy was not kept, and the row holds at 1.94 V with 10 mV to spare.
+
+LX above 1.95 V at ss_cold at the start of a drain
+   With 4.1 pF on LX, the path from the LX sense inverter to MO's gate took 0.8 ns at ss_cold while the coil lifted LX at 2.5 V/ns. In the half-bridge bench LX reached 2.05 V at 16 mA, before MO was on. The sense threshold is now near 0.6 V instead of VBAT/2, the NAND takes LX's edge on its output device, and the MO driver is skewed for a fast turn-on. LX now peaks at 1.87 V in the same case, and the largest device voltage on the charge bench at ss_cold and 4.8 ohm is 1.86 V. A third MIM unit also fixed it but cost about 4 uW at tt (106.5 against 110.9 uW), so it was not kept.
+
 Charge bench
 ------------
 
 Battery power read low early in the run
    The first charge bench averaged the current of the battery source, which sits behind 1 ohm and the 1 uF pin capacitor. That network has a 1 us time constant, so the source current still lagged the drains when the window opened, and the power read several percent low unless the run was long. The bench now averages the product of the pin voltage and the currents into the VBAT and VCTL pins. Over 12 cycles from 2 us it reads 144.34 uW, against 144.53 uW over the next 12 cycles.
+
+Link-loss run ended at the step
+   The link-loss bench stops the run at the step to set the EMF to zero, then resumes. The breakpoint fired again at once, so the run ended at the step and the window after it read exactly zero. The bench now deletes the breakpoint before it resumes.
+
+READY edge missing with the battery already up
+   The no-link bench measured the current from 1 us after READY's rising edge. With the battery at its full voltage from the start, READY is already high in the operating point, so there was no edge and the measure failed. The bench now takes the last time READY was low, which is 0 in that case.
 
 Layout
 ------

@@ -6,7 +6,7 @@ STRAYCOILCHARGER is a SKY130 hard macro that charges the battery of an implanted
                off chip                     |  STRAYCOILCHARGER
                                             |
    battery ---+-----------------------------+-- VBAT ---> halfbridge
-              |                             |             MO, 400 um PMOS to VBAT
+              |                             |             MO, 560 um PMOS to VBAT
              1 uF                           |             MG, 1200 um NMOS to VSS
               |                             |             adaptive dead time
              VSS                            |                |        ^ ON
@@ -19,7 +19,7 @@ STRAYCOILCHARGER is a SKY130 hard macro that charges the battery of an implanted
       |                                     |                         |
       +-------------------------------------+-- VC ---> comparator --CMP--> oneshot <-- TON[3:0]
       |                                     |              ^ IBCMP   |      ^    ^
-     C_R   385 pF                           |          reference ----|-IBOS-+    |
+     C_R   395 pF                           |          reference ----|-IBOS-+    |
       |                                     |              | READY   v           |
      VMID  VBAT/2, decoupled to VSS         |              +----> sequencer --ARM-+
                                             |                        ^ NCYC[3:0]
