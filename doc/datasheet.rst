@@ -57,7 +57,7 @@ Performance
      - 65 (stretch)
      - 103.3
      - 89.2
-     - not run
+     - 107.5
    * - Controller current, sequencer included (uA)
      - 20 at tt
      - 14.3
@@ -109,7 +109,7 @@ Performance
      - 7.1
      - 14.7
 
-The trip-delay, first-drain and reference rows come from ``signoff run signoff/straycoilcharger.toml`` on the schematic, before the zero-current stop. Every other row comes from ``signoff sim`` runs of the charge, linkloss and nolink benches, with the comparator, one-shot and reference simulated from their extracted layout and the half-bridge and sequencer from their schematics. The 1.3 V row was not run at ff_hot with this design. At ss_cold, 40 of 40 mismatch samples trip within 12 mV of zero, and the reference current's sigma over mean is 0.022. A fast part at 1.4 V and 70 C delivers 109.3 uW.
+The trip-delay, first-drain and reference rows come from ``signoff run signoff/straycoilcharger.toml`` on the schematic, before the zero-current stop. Every other row comes from ``signoff sim`` runs of the charge, linkloss and nolink benches, with the comparator, one-shot and reference simulated from their extracted layout and the half-bridge and sequencer from their schematics. At ss_cold, 40 of 40 mismatch samples trip within 12 mV of zero, and the reference current's sigma over mean is 0.022. A fast part at 1.4 V and 70 C delivers 109.3 uW.
 
 The ideality index is the net battery power over the 260 uW that the 118 mV EMF offers a matched load at 6.7 ohm.
 
