@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
    * - R4
      - With the EMF gone and NCYC = 1, fixed drains reverse the coil current, and the receiver settles into drains at 4.5 MHz that draw about 100 uW from the battery.
      - high
-     - A zero-current stop in the half-bridge ends the drain when the coil current reaches zero (see D1, D10 and D11).
-     - Rows link_loss_drains and link_loss_current on the link-loss bench, every corner.
+     - A zero-current detector in the half-bridge ends the one-shot's pulse when the coil current reaches zero, once LX has passed VBAT, and a drain that never passes VBAT is given up.
+     - Rows link_loss_drains and link_loss_current on the link-loss bench, and standby_current on the no-link bench, every corner.
    * - R5
      - Built from kit figures, MG, MO and the switched charge leave the 100 uW row without margin at a drain every 2 cycles.
      - high
