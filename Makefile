@@ -65,7 +65,7 @@ sweep: sequencer
 
 # each block's shortest bench at the crossings of the specification's ranges, failures recorded too
 crossings: sequencer layout
-	-$(PYTHON) scripts/crossings.py --benches $(CROSSING_BENCHES) --jobs 4 --output doc/crossings.csv
+	-$(PYTHON) scripts/crossings.py --benches $(CROSSING_BENCHES) --jobs 2 --output doc/crossings.csv
 
 clean:
 	rm -rf build

@@ -6,13 +6,15 @@ rbattery battery vbat 1
 cbattery vbat 0 1u
 
 * reference, one-shot and the half-bridge as its load, LX held quiet
+* The half-bridge's STOP is left open and the one-shot's held low, because with LX held
+* down the half-bridge gives up every drain and would end each pulse early.
 xref vbat 0 ibcmp ibos ready reference
-xos vbat 0 trig arm ready ton0 ton1 ton2 ton3 ibos stop on oneshot
-xhb vbat 0 lx on stop halfbridge
+xos vbat 0 trig arm ready ton0 ton1 ton2 ton3 ibos 0 on oneshot
+xhb vbat 0 lx on stophb halfbridge
 rlx lx 0 1k
 cwlx lx 0 300f
 cwon on 0 10f
-cwstop stop 0 10f
+cwstop stophb 0 10f
 cwready ready 0 15f
 
 * comparator on the other bias output, released with VC held at 300 mV

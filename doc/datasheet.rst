@@ -184,7 +184,84 @@ The codes and C_R were chosen with the charge bench at tt by ``make sweep``, whi
 
 The sweep was made before the zero-current stop, with a drain every 3 cycles, and is kept as a record. With the stop in place every voltage uses code 15, the longest, so that the stop ends each drain. Before the stop, each voltage took the code with the highest power at tt. At 1.6 V codes 4 and 5 differ by 0.03 uW, and the shorter code 4 was used, because the one-shot runs up to 17% long at ss_cold. A tank tuned exactly to 6.78 MHz (367 pF) gives 136 uW at 1.6 V and code 4, against 144 uW at 385 pF. The sweep shows the optimum, and its cause was not analysed.
 
-The one-shot's on-time is about 3 ns plus 1.05 ns per code step at tt for codes 4 and above, measured on a one-shot bench with an ideal 1 uA bias that is not part of the sign-off benches. At code 7 it is 1.17 times the tt value at ss_cold and 0.77 times at ff_hot.
+One-shot
+--------
+
+The on-time is set by TON[3:0], whose bits switch 1, 2, 4 and 15 ramp units onto the timing node. The top bit has fifteen units rather than eight, so that codes 13 to 15 outlast the time the coil current takes to reach zero at every corner, and the zero-current stop ends each drain. Codes 0 to 7 step by about 1.1 ns at tt, and code 8 is 7.9 ns longer than code 7. The table comes from ``signoff sim signoff/straycoilcharger.toml oneshot --corner CORNER``, which biases the drawn one-shot from the drawn reference (both extracted) and loads it with the half-bridge's input, and measures one pulse for each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TON[3:0]
+     - tt, 1.6 V, 27 C (ns)
+     - ss_cold, 1.4 V, 0 C (ns)
+     - ff_hot, 1.8 V, 70 C (ns)
+   * - 0
+     - 4.43
+     - 5.77
+     - 3.59
+   * - 1
+     - 5.61
+     - 7.15
+     - 4.58
+   * - 2
+     - 6.75
+     - 8.47
+     - 5.54
+   * - 3
+     - 7.83
+     - 9.74
+     - 6.45
+   * - 4
+     - 8.90
+     - 10.95
+     - 7.35
+   * - 5
+     - 10.02
+     - 12.25
+     - 8.30
+   * - 6
+     - 11.05
+     - 13.45
+     - 9.18
+   * - 7
+     - 12.11
+     - 14.66
+     - 10.05
+   * - 8
+     - 20.01
+     - 23.72
+     - 16.77
+   * - 9
+     - 21.09
+     - 24.97
+     - 17.69
+   * - 10
+     - 22.14
+     - 26.19
+     - 18.59
+   * - 11
+     - 23.15
+     - 27.36
+     - 19.43
+   * - 12
+     - 24.08
+     - 28.42
+     - 20.22
+   * - 13
+     - 25.14
+     - 29.65
+     - 21.12
+   * - 14
+     - 26.13
+     - 30.77
+     - 21.97
+   * - 15
+     - 27.14
+     - 31.94
+     - 22.81
+
+The smallest step between adjacent codes is 0.93 ns at tt, 1.06 ns at ss_cold and 0.79 ns at ff_hot. At code 7 the on-time is 1.21 times its tt value at ss_cold and 0.83 times at ff_hot. Below about 1.29 V at ss_cold the on-time at code 7 leaves the 25% window around its tt value (15.06 ns at 1.3 V and 15.53 ns at 1.2 V, against 15.13 ns), which is listed in signoff/pending.
 
 Comparator
 ----------
@@ -252,13 +329,20 @@ These figures come from the drawn comparator, extracted (capacitance only) and s
 
 The extra edge is a low pulse of about 7 ns on CMP at the first cycle of a growing ring that releases the comparator, and the sense node at tt and ss_cold falls below its limit. Both rows are open.
 
-Area
-----
+Layout
+------
 
-The drawn cells measure 6153.7 um2 (comparator), 7582.5 um2 (one-shot) and 7954.4 um2 (reference), as ``signoff run signoff/core.toml`` prints them. The half-bridge and the sequencer are not drawn yet.
+The comparator, one-shot and reference are drawn by layout/core.py (``make layout``) and pass the kit's DRC and LVS in ``signoff run signoff/core.toml``. The picture below is made from the GDS by ``make doc/core.png``. It shows, from left to right, the comparator, the one-shot and the reference, with the MIM capacitors on the right of each cell.
+
+.. image:: core.png
+
+The drawn cells measure 6153.7 um2 (comparator), 7682.6 um2 (one-shot) and 7954.4 um2 (reference). The half-bridge and the sequencer are not drawn yet, and their figures come from their schematics.
 
 Limitations
 -----------
 
 - The largest voltage across a 1.8-V device on LX is 1.94 V at ff_hot, 10 mV under the limit. It comes from the zero-current sense device, whose drain falls about 0.14 V below VSS as ON rises, while LX itself peaks at 1.87 V.
-- The comparator's systematic trip point is +7 mV at tt and +9 mV at ff_hot (about -1 mV at ss_cold), so its mismatch margin is smallest at the fast corners, where no Monte Carlo run is made.
+- On a ring that grows from zero, CMP gives one extra low pulse of about 7 ns at the first cycle that releases the comparator, at every corner, which the sequencer can count as an extra crossing.
+- With 1.5 V peak on VC the comparator's sense node falls to -0.164 V at tt and -0.177 V at ss_cold, below the -0.15 V that its clamp is meant to hold.
+- Below about 1.29 V at ss_cold the one-shot's on-time at code 7 runs more than 25% above its tt value. With code 15 and the zero-current stop this does not set the drain's length.
+- The net battery power misses the 140 uW stretch goal at tt.

@@ -100,7 +100,7 @@ The first cut was reviewed against the limits after it met every transistor row 
    * - D2
      - LX rises to 2.5 to 2.8 V for about 0.2 ns at both edges of every drain, across MG's drain and the LX sense gate.
      - high
-     - FIX_D2
+     - MO is turned on while LX is still rising (the LX sense threshold near 0.6 V and a skewed MO driver), 4.1 pF of MIM on LX slows the coil's lift of LX, and the zero-current stop ends each drain with a small reverse current that pulls LX down in the second dead time.
      - Rows lx_device_stress (6.7 ohm) and lx_device_stress_low_esr (4.8 ohm) on the charge bench, every corner.
    * - D3
      - The systematic trip offset (+7.6 mV at tt, +13.1 mV at ff_hot) puts 2 of 40 samples at tt and 26 of 40 at ff_hot outside the 12 mV window.
@@ -115,7 +115,7 @@ The first cut was reviewed against the limits after it met every transistor row 
    * - D5
      - With no link the battery supplies 20.5 uA at ff_hot, 7 uA of it into the off MO.
      - medium
-     - FIX_D5
+     - MO is l = 0.18 um, which leaks 25 nA at ff_hot against 6.3 uA for the first cut's 0.15 um, and the comparator rests within its 8 uA budget in either state.
      - Row standby_current on the no-link bench and comparator_rest_current on the standby bench, every corner.
    * - D6
      - READY is a timer only and rises at 0.73 to 0.93 V on a 1 ms battery ramp, before the reference has started.
@@ -135,7 +135,7 @@ The first cut was reviewed against the limits after it met every transistor row 
    * - D9
      - At ff_hot and 4.8 ohm a drain starts at 14.3 mA, and LX sits at 1.97 V through MO for the first nanosecond.
      - high
-     - FIX_D9
+     - MO is 560 um at l = 0.18 um, 6.4 ohm at ff_hot, so LX stays under 1.95 V with 14 mA flowing at the start of a drain at 4.8 ohm.
      - Row lx_device_stress_low_esr on the charge bench.
    * - D10
      - A zero-current detector that opens MO alone leaves LX floating for 5.5 ns, and it rings below ground into MG's drain junction.

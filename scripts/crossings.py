@@ -15,7 +15,9 @@ CORNERS = ["ss_low_cold", "ss_low_hot", "ff_low_hot", "ss_passives_low", "ff_pas
 
 
 def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    # each run has its own folder and one core, so parallel runs never share a folder
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+               "--out", f"build/crossings/{bench}_{corner}"]
     print(f"crossings: {bench} at {corner}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = result.stdout.splitlines()

@@ -8,7 +8,7 @@ STRAYCOILCHARGER is a SKY130 hard macro that charges the battery of an implanted
    battery ---+-----------------------------+-- VBAT ---> halfbridge
               |                             |             MO, 560 um PMOS to VBAT
              1 uF                           |             MG, 1200 um NMOS to VSS
-              |                             |             adaptive dead time
+              |                             |             zero-current stop
              VSS                            |                |        ^ ON
                                             |                |        |
       +-------------------------------------+-- LX ----------+        |
@@ -65,6 +65,9 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | --- | --- |
 | `make charge` | synthesises the sequencer, runs the charge bench at tt and prints the net battery power |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the comparator, one-shot and reference into build/gds |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and records every result, failures too, in doc/crossings.csv |
+| `make doc/core.png` | pictures the drawn core for the datasheet |
 | `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
 `.ci/run` installs what the build needs and calls `make test`.
@@ -78,7 +81,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | VSS | ground | common ground and the return of MG |
 | LX | inout | switch node, to the coil |
 | VC | input | sensed tank node, between the coil and C_R; the pad must have no diode to VSS |
-| TON[3:0] | input | on-time code, fixed once per battery voltage |
+| TON[3:0] | input | on-time code, the longest a drain may last (15 in the application circuit) |
 | NCYC[3:0] | input | a drain every NCYC+1 tank cycles |
 
 ## Files
@@ -91,4 +94,6 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | benches/ | ngspice testbenches, one for each bench of the sign-off configuration |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
+| layout/core.py | the script that draws the comparator, one-shot and reference |
+| crossings/ | the corners of the crossings run |
 | tests/ | pytest tests of the converter and their input cases |
