@@ -162,6 +162,9 @@ Link-loss run ended at the step
 READY edge missing with the battery already up
    The no-link bench measured the current from 1 us after READY's rising edge. With the battery at its full voltage from the start, READY is already high in the operating point, so there was no edge and the measure failed. The bench now takes the last time READY was low, which is 0 in that case.
 
+One-shot bench stopped by the half-bridge
+   The one-shot bench loads the one-shot with the half-bridge and holds LX down through 1 kohm. Once the half-bridge gave up every drain whose LX did not pass VBAT within 6 to 11 ns, its STOP would have ended each pulse there, and the bench would have read the give-up time instead of the coded on-time. The one-shot's STOP is now held low in that bench and the half-bridge's STOP is left on its own wire load. The on-times read the same as on the bench without the zero-current stop, within 0.01 ns.
+
 Layout
 ------
 
