@@ -40,44 +40,49 @@ Performance
      - ff_hot, 1.8 V, 70 C
    * - Net battery power at 6.7 ohm (uW)
      - 100 at tt, 65 at every corner
-     - 110.9
-     - 99.3
-     - 91.7
+     - 111.7
+     - 100.5
+     - 92.3
    * - Ideality index
      -
      - 0.43
-     - 0.38
+     - 0.39
      - 0.35
    * - Net battery power at 4.8 ohm (uW)
      -
-     - 185.5
-     - 169.4
-     - 165.7
+     - 187.0
+     - 171.7
+     - 167.1
    * - Net battery power with a 1.3 V battery (uW)
      - 65 (stretch)
-     - 103.3
-     - 89.2
-     - 107.5
+     - 104.1
+     - 89.7
+     - 108.1
    * - Controller current, sequencer included (uA)
      - 20 at tt
-     - 14.3
-     - 11.2
-     - 21.5
+     - 14.4
+     - 11.4
+     - 21.8
    * - Comparator trip delay on a 0.3 V ring (ns)
      - 8
-     - 5.78
-     - 6.61
-     - 4.95
+     - 6.88
+     - 7.64
+     - 6.29
    * - First drain after the start of a 5 us battery ramp (us)
      - 20
-     - 9.64
-     - 11.11
-     - 8.46
+     - 8.90
+     - 10.67
+     - 7.58
+   * - First drain after a start with the one-shot latch set (us)
+     - 20
+     - 4.48
+     - 5.66
+     - 3.74
    * - Reference within 5% of its final current (us)
      - 15
-     - 5.11
-     - 5.78
-     - 4.31
+     - 4.40
+     - 5.18
+     - 4.25
    * - VC lowest and highest while charging (V)
      -
      - -0.73, 0.76
@@ -86,12 +91,12 @@ Performance
    * - LX highest while charging (V)
      -
      - 1.69
-     - 1.71
+     - 1.70
      - 1.87
    * - Largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V)
      - 1.95
      - 1.73, 1.73
-     - 1.72, 1.86
+     - 1.70, 1.91
      - 1.94, 1.94
    * - Drains from 1 us after the link is lost
      - 0
@@ -100,16 +105,16 @@ Performance
      - 0
    * - Battery current from 1 us after the link is lost (uA)
      - 20
-     - 15.2
-     - 11.7
-     - 16.1
+     - 15.5
+     - 12.7
+     - 15.3
    * - Battery current with no link (uA)
      - 20
-     - 9.7
-     - 7.1
-     - 14.7
+     - 10.0
+     - 7.9
+     - 14.9
 
-The trip-delay, first-drain and reference rows come from ``signoff run signoff/straycoilcharger.toml`` on the schematic, before the zero-current stop. Every other row comes from ``signoff sim`` runs of the charge, linkloss and nolink benches, with the comparator, one-shot and reference simulated from their extracted layout and the half-bridge and sequencer from their schematics. At ss_cold, 40 of 40 mismatch samples trip within 12 mV of zero, and the reference current's sigma over mean is 0.022. A fast part at 1.4 V and 70 C delivers 109.3 uW.
+The trip delay comes from ``signoff sim signoff/straycoilcharger.toml tripdelay --corner CORNER``, and every other row from one ``signoff sim signoff/straycoilcharger.toml charge startup startlatch linkloss nolink halfbridge --corner tt,ss_cold,ff_hot`` on the design as committed. In both the comparator, one-shot and reference are simulated from their extracted layout (capacitance only), and the half-bridge and sequencer from their schematics. A fast part at 1.4 V and 70 C delivers 110.2 uW. The mismatch figures are in the Comparator section.
 
 The ideality index is the net battery power over the 260 uW that the 118 mV EMF offers a matched load at 6.7 ohm.
 
@@ -151,7 +156,7 @@ MO turns on while LX is still rising, so LX passes VBAT with MO already conducti
 Power budget
 ------------
 
-The half-bridge carries three means against the device limit and the link loss, and each one costs power. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built.
+The half-bridge carries three means against the device limit and the link loss, and each one costs power. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built, from ``signoff sim`` runs made while the one-shot's top code bit still had eight ramp units. The design as committed reads 111.7 uW in the same case.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +271,7 @@ The smallest step between adjacent codes is 0.93 ns at tt, 1.06 ns at ss_cold an
 Comparator
 ----------
 
-These figures come from the drawn comparator, extracted (capacitance only) and simulated in the comparator's own testbenches with the drawn reference and one-shot. The trip and release points are read on a triangle of plus and minus 150 mV at 30 mV/us through 50 ohm, and the smallest ring is the first amplitude of a ring growing by 1 mV a cycle after which CMP toggles every cycle. The trip-point spread is over 40 fixed-seed mismatch samples.
+These figures come from the drawn comparator, extracted (capacitance only) and simulated in the comparator's own testbenches with the drawn reference and one-shot, by ``signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER`` with the tripdelay, edges, inputstress, standby and mismatch benches (the last with 40 samples). The trip and release points are read on a triangle of plus and minus 150 mV at 30 mV/us through 50 ohm, and the smallest ring is the first amplitude of a ring growing by 1 mV a cycle after which CMP toggles every cycle. The trip-point spread is over 40 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +341,7 @@ The comparator, one-shot and reference are drawn by layout/core.py (``make layou
 
 .. image:: core.png
 
-The drawn cells measure 6153.7 um2 (comparator), 7682.6 um2 (one-shot) and 7954.4 um2 (reference). The half-bridge and the sequencer are not drawn yet, and their figures come from their schematics.
+The drawn cells measure 6153.7 um2 (comparator), 7682.9 um2 (one-shot) and 7954.4 um2 (reference). The half-bridge and the sequencer are not drawn yet, and their figures come from their schematics.
 
 Limitations
 -----------

@@ -29,33 +29,30 @@ The coil is the only DC path of VC, and it returns to LX, which sits at ground e
 
 ## Results
 
-The comparator, one-shot and reference are drawn by layout/core.py (`make layout`), pass DRC and LVS in `signoff run signoff/core.toml`, and every bench of signoff/straycoilcharger.toml simulates their extraction (capacitance only). The table below is from schematic simulations in ngspice made before the core was drawn, by `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER`, and no figure in it comes from the model. On the extracted core the trip delay at ss_cold is 7.935 ns against 8 ns, and net battery power at ss_cold is 109.4 uW (`signoff sim signoff/straycoilcharger.toml charge --corner ss_cold`). The rows missed on the extracted core are listed in signoff/pending with their figures.
+The comparator, one-shot and reference are drawn by layout/core.py (`make layout`) and pass DRC and LVS in `signoff run signoff/core.toml`. Every bench of signoff/straycoilcharger.toml simulates their extraction (capacitance only), with the half-bridge and the sequencer from their schematics. The table below comes from `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER` runs of the design as committed, and no figure in it comes from the model. `make test` runs the same benches in `signoff run`, which prints its own table. The datasheet in doc/datasheet.rst gives more figures and says which run made each.
 
 | cell | area (um2), from `signoff run signoff/core.toml` |
 | --- | --- |
-| comparator | 6527.6 |
-| oneshot | 7582.5 |
+| comparator | 6153.7 |
+| oneshot | 7682.9 |
 | reference | 7954.4 |
 
 | figure | limit | tt, 1.6 V, 27 C | ss_cold, 1.4 V, 0 C | ff_hot, 1.8 V, 70 C |
 | --- | --- | --- | --- | --- |
-| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 144.3 | 138.5 | 113.7 |
-| ideality index (net power over the 260 uW available) | | 0.56 | 0.53 | 0.44 |
-| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 140.4 | 133.8 | 122.1 |
-| controller current, sequencer included (uA) | 20 at tt | 12.4 | 10.2 | 15.7 |
-| comparator trip delay on a 0.3 V ring (ns) | 8 | 5.78 | 6.61 | 4.95 |
-| first drain after the start of a 5 us battery ramp (us) | 20 | 9.64 | 11.11 | 8.46 |
-| reference within 5% of its final current (us) | 15 | 5.11 | 5.78 | 4.31 |
-| trip point within 12 mV, 40 mismatch samples | 39 of 40 | | 40 of 40 | |
-| reference current sigma over mean, 40 mismatch samples | 0.10 | | 0.022 | |
-| VC lowest and highest while charging (V) | | -0.66, 0.71 | -0.62, 0.68 | -0.69, 0.73 |
-| LX highest while charging (V) | | 2.70 | 2.52 | 2.69 |
-| comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.122 | -0.138 | -0.135 |
-| drop across the comparator's gain-node load, same case (V) | 1.95 (own row) | 1.72 | 1.54 | 1.93 |
+| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 111.7 | 100.5 | 92.3 |
+| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 104.1 | 89.7 | 108.1 |
+| controller current, sequencer included (uA) | 20 at tt | 14.4 | 11.4 | 21.8 |
+| comparator trip delay on a 0.3 V ring, extracted (ns) | 8 | 6.88 | 7.64 | 6.29 |
+| first drain after the start of a 5 us battery ramp (us) | 20 | 8.90 | 10.67 | 7.58 |
+| reference within 5% of its final current (us) | 15 | 4.40 | 5.18 | 4.25 |
+| trip point within 12 mV, 40 mismatch samples | 39 of 40 at ss_cold (own rows at tt and ff_hot) | 40 of 40 | 40 of 40 | 40 of 40 |
+| largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V) | 1.95 (own row) | 1.73, 1.73 | 1.70, 1.91 | 1.94, 1.94 |
+| battery current after a loss of the link (uA) | 20 (own row) | 15.5 | 12.7 | 15.3 |
+| battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 14.9 |
+| comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
+| extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 
-A fast part at 1.4 V and 70 C, with the code chosen for 1.4 V at tt, delivers 125.7 uW (own row). Every figure in the table comes from one `signoff run signoff/straycoilcharger.toml`, the run that `make test` makes, on the schematic. The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles, after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench.
-
-The rows of the specification that are not met, and the parts that are not built yet, are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model, the sequencer's own bench and its flow), are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
