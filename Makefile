@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the shortest bench of each block, run at the crossings
 CROSSING_BENCHES ?= tripdelay,readyramp,oneshot,halfbridge
 
-.PHONY: all sequencer layout charge pytest test sweep crossings clean
+.PHONY: all sequencer layout charge pytest test sweep crossings esr clean
 
 CORE := comparator oneshot reference
 GDS := $(CORE:%=build/gds/%.gds)
@@ -66,6 +66,10 @@ sweep: sequencer
 # each block's shortest bench at the crossings of the specification's ranges, failures recorded too
 crossings: sequencer layout
 	-$(PYTHON) scripts/crossings.py --benches $(CROSSING_BENCHES) --jobs 2 --output doc/crossings.csv
+
+# the charge bench over the coil ESR at each corner, failures recorded too
+esr: sequencer layout
+	-$(PYTHON) scripts/esr_sweep.py --esr 4.8,5.4,6.1,6.7 --jobs 6 --output doc/esr_sweep.csv
 
 clean:
 	rm -rf build

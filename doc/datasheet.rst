@@ -118,6 +118,93 @@ The trip delay comes from ``signoff sim signoff/straycoilcharger.toml tripdelay 
 
 The ideality index is the net battery power over the 260 uW that the 118 mV EMF offers a matched load at 6.7 ohm.
 
+Coil ESR
+--------
+
+The coil's ESR sets the tank's Q and so the power that reaches the battery. The table comes from ``make esr``, which runs the charge bench at four values of ESR at each corner (``scripts/esr_sweep.py``, comparator, one-shot and reference extracted, half-bridge and sequencer from their schematics) and records every point in doc/esr_sweep.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ESR (ohm)
+     - Net battery power (uW)
+     - LX highest (V)
+     - VC lowest, highest (V)
+     - Largest voltage on a 1.8-V device on LX (V)
+   * - tt
+     - 4.8
+     - 187.0
+     - 1.71
+     - -0.89, 0.93
+     - 1.729
+   * - tt
+     - 5.4
+     - 158.6
+     - 1.71
+     - -0.84, 0.87
+     - 1.729
+   * - tt
+     - 6.1
+     - 131.3
+     - 1.70
+     - -0.78, 0.81
+     - 1.728
+   * - tt
+     - 6.7
+     - 111.7
+     - 1.69
+     - -0.73, 0.76
+     - 1.727
+   * - ss_cold
+     - 4.8
+     - 171.7
+     - 1.91
+     - -0.92, 0.95
+     - 1.913
+   * - ss_cold
+     - 5.4
+     - 144.2
+     - 1.82
+     - -0.86, 0.89
+     - 1.820
+   * - ss_cold
+     - 6.1
+     - 118.8
+     - 1.75
+     - -0.79, 0.82
+     - 1.755
+   * - ss_cold
+     - 6.7
+     - 100.5
+     - 1.70
+     - -0.75, 0.77
+     - 1.700
+   * - ff_hot
+     - 4.8
+     - 167.1
+     - 1.89
+     - -0.87, 0.91
+     - 1.943
+   * - ff_hot
+     - 5.4
+     - 139.1
+     - 1.89
+     - -0.81, 0.85
+     - 1.938
+   * - ff_hot
+     - 6.1
+     - 111.8
+     - 1.88
+     - -0.76, 0.79
+     - 1.934
+   * - ff_hot
+     - 6.7
+     - 92.3
+     - 1.87
+     - -0.72, 0.75
+     - 1.939
+
 Half-bridge timing
 ------------------
 

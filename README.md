@@ -64,6 +64,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the comparator, one-shot and reference into build/gds |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and records every result, failures too, in doc/crossings.csv |
+| `make esr` | runs the charge bench at 4.8, 5.4, 6.1 and 6.7 ohm of coil ESR at each corner and records every point, failures too, in doc/esr_sweep.csv |
 | `make doc/core.png` | pictures the drawn core for the datasheet |
 | `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
@@ -93,4 +94,4 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
 | layout/core.py | the script that draws the comparator, one-shot and reference |
 | crossings/ | the corners of the crossings run |
-| tests/ | pytest tests of the converter and their input cases |
+| tests/ | pytest tests of the converter and of the sweeps' reading of signoff output |
