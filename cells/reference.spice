@@ -94,7 +94,7 @@ XMI1Q RB VS VCTL VCTL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218
 XMFB RC RB VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latches RC high, single clean edge
 XMI2N READY RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P READY RB VCTL VCTL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRD READY SU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds READY low during the ramp
+XMRD READY SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds READY low during the ramp, lvt so that it still wins below 0.35 V at ss and 70 C
 
 * Hold the delay until the supply has passed a PMOS threshold
 * XMVP carries the sink current once VCTL reaches its source-gate voltage at about

@@ -743,7 +743,7 @@ def reference():
         ("XMRR", 0.42, 1, 1, "RC", "SU", "VSS"), ("XMI1S", 0.42, 4, 1, "NB", "VS", "VSS"),
         ("XMI1N", 0.42, 4, 1, "RB", "RC", "NB"), ("XMI2N", 0.42, 0.15, 1, "READY", "RB", "VSS"),
         ("XMRD", 2, 0.15, 1, "READY", "SU", "VSS"), ("XMVIN", 0.42, 4, 1, "LOW", "VS", "VSS"),
-        ("XMRV", 0.42, 1, 1, "RC", "LOW", "VSS"), ("XMRL", 2, 0.15, 1, "READY", "LOW", "VSS")], x=1.0)
+        ("XMRV", 0.42, 1, 1, "RC", "LOW", "VSS"), ("XMRL", 2, 0.15, 1, "READY", "LOW", "VSS")], x=1.0, lvt=("XMRD",))
     rail("VSS", delay_n_tap)
     bridge(block, "NB", delay_n["XMI1S"], delay_n["XMI1N"])
     join("VN", [(delay_n["XMSD"], "g")], band3[0])
