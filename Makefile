@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the shortest bench of each block, run at the crossings
 CROSSING_BENCHES ?= tripdelay,readyramp,oneshot,halfbridge
 
-.PHONY: all sequencer layout charge pytest test sweep crossings esr clean
+.PHONY: all sequencer layout flow charge pytest test sweep crossings esr clean
 
 CORE := comparator oneshot reference
 GDS := $(CORE:%=build/gds/%.gds)
@@ -32,6 +32,10 @@ build/synth/sequencer.v: rtl/sequencer.sv
 # convert the gate-level netlist to transistors
 build/sequencer.spice: build/synth/sequencer.v scripts/netlist2spice.py
 	$(PYTHON) scripts/netlist2spice.py $< $(CELL_SPICE) $@
+
+# place and route the sequencer with ORFS, timed at its slow and fast corners
+flow:
+	$(PYTHON) scripts/flow.py
 
 # draw the core
 layout: $(GDS)

@@ -74,10 +74,7 @@ def parse_route_violations(text):
 
 
 def orfs(work, *arguments):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not pathlib.Path(flow_home, "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold the ORFS Makefile")
-    return ["make", "-f", str(pathlib.Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}",
+    return ["make", "-f", str(pathlib.Path(os.environ["FLOW_HOME"], "Makefile")), f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={work}", "NUM_CORES=2", *arguments]
 
 
@@ -141,6 +138,8 @@ def time_corner(work, corner, liberty, results):
 def main():
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     flow_home = pathlib.Path(os.environ.get("FLOW_HOME", "/nonexistent")).resolve()
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold the ORFS Makefile")
     if work == flow_home or flow_home in work.parents:
         raise FlowError(f"the work folder {work} lies inside FLOW_HOME")
     work.mkdir(parents=True, exist_ok=True)

@@ -52,23 +52,39 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 
-A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model, the sequencer's own bench and its flow), are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model and the sequencer's own bench), are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, OpenROAD and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 | command | what it does |
 | --- | --- |
 | `make charge` | synthesises the sequencer, runs the charge bench at tt and prints the net battery power |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the comparator, one-shot and reference into build/gds |
+| `make flow` | places and routes the sequencer with ORFS in build/flow and prints its worst setup and hold slack and its route violations (about 2 minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and records every result, failures too, in doc/crossings.csv |
 | `make esr` | runs the charge bench at 4.8, 5.4, 6.1 and 6.7 ohm of coil ESR at each corner and records every point, failures too, in doc/esr_sweep.csv |
 | `make doc/core.png` | pictures the drawn core for the datasheet |
 | `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
 `.ci/run` installs what the build needs and calls `make test`.
+
+## Sequencer flow
+
+The sequencer is placed and routed by the stock ORFS flow on the sky130hd platform, read in as SystemVerilog through Yosys's slang front end. scripts/flow.py runs it in build/flow, or in the run folder of the `flow` bench under `signoff`, and never writes into `$FLOW_HOME`. The die is fixed at 50 x 50 um, because a smaller core leaves no room for the platform's met5 straps.
+
+The clock is `cmp` at 147.49 ns (6.78 MHz), and every register steps on its falling edge. `ncyc`, `ready` and `arm` are timed from that edge with a budget of 20% of the period outside the block for setup and none for hold. Inputs are driven by a sky130_fd_sc_hd__inv_2, which is close to the comparator's output stage, and `arm` carries 10 fF for the one-shot's ARM gate. READY is asynchronous to `cmp`, so its input delay only checks recovery and removal over the reset net inside the block. A release that lands within that window of a real falling edge can still move the first count by one cycle. Cells and nets are derated by 5% in both directions (0.95 early, 1.05 late).
+
+The flow repairs the design at two corners. The slow one is ss at 1.40 V and -40 C, because at 1.40 V the cells are slower cold than at 100 C (111.70 against 113.21 ns of setup slack on the routed block). The fast one is ff at 1.95 V and -40 C, which leaves less hold slack than ff at 100 C (0.269 against 0.281 ns). After routing, the script times the final layout with the flow's extracted parasitics in one OpenROAD session per corner, each with its own Liberty alone, and reports the worst of the two. The parasitics come from the platform's single set of OpenRCX rules, so wire spread is covered only by the net derate. The block is 50 um across, so its wires add little delay next to the margins below.
+
+| figure | limit | slow (ss, 1.40 V, -40 C) | fast (ff, 1.95 V, -40 C) |
+| --- | --- | --- | --- |
+| worst setup or recovery slack (ns) | 0 | 111.70 | 116.99 |
+| worst hold or removal slack (ns) | 0 | 1.451 | 0.269 |
+
+The worst hold path at the fast corner runs from the `arm` register to the count. The flow's hold repair has put delay cells on the inputs, whose hold budget is zero. The detailed router leaves no violations (limit 0). `signoff sim signoff/straycoilcharger.toml flow --corner tt` gave these figures in 2 min 21 s.
 
 ## Pins
 
@@ -89,9 +105,11 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | cells/ | one SPICE subcircuit for each block and the top level straycoilcharger.spice |
 | rtl/sequencer.sv | the sequencer, synthesised onto sky130_fd_sc_hd by `make sequencer` |
 | scripts/netlist2spice.py | converts the gate-level netlist to a transistor-level subcircuit |
+| flow/ | the sequencer's ORFS configuration, constraints and per-corner timing script |
+| scripts/flow.py | runs ORFS on the sequencer and reads its timing and route reports |
 | benches/ | ngspice testbenches, one for each bench of the sign-off configuration |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
 | layout/core.py | the script that draws the comparator, one-shot and reference |
 | crossings/ | the corners of the crossings run |
-| tests/ | pytest tests of the converter and of the sweeps' reading of signoff output |
+| tests/ | pytest tests of the converter, of the sweeps' reading of signoff output and of the flow script's reading of its reports |
