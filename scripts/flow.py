@@ -16,6 +16,7 @@ TIMING = ROOT / "flow" / "timing.tcl"
 CORNERS = ("slow", "fast")
 FOLDERS = ("logs", "objects", "reports", "results")
 
+COMPLAINT = re.compile(r"^(Warning|Error|\[WARNING|\[ERROR).*$", flags=re.M)
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", flags=re.M)
 ROUTE_PASS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", flags=re.M)
 ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
@@ -31,6 +32,11 @@ def log(message):
 
 def parse_worst_slacks(text, corner):
     """Worst setup (max) and hold (min) slack in ns from one corner's timing log."""
+    # Refuse any warning, because a name that matches nothing or a port without
+    # a delay leaves paths untimed and the slack larger, not smaller.
+    complaints = [match.group(0) for match in COMPLAINT.finditer(text)]
+    if complaints:
+        raise FlowError(f"{corner}: the timing log complains: " + "; ".join(complaints[:5]))
     found = {}
     for kind, value in SLACK.findall(text):
         if kind in found:

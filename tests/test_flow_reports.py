@@ -85,6 +85,9 @@ def test_no_corner_fails():
     "worst slack max 1.0\nworst slack min abc\n",
     "worst slack max INF\nworst slack min 0.2691\n",
     "worst slack max 1.0\nworst slack min 0.5\nworst slack min 0.4\n",
+    "Warning: There is 1 unconstrained endpoint.\n" + FAST,
+    "[WARNING STA-0366] port 'armx' not found.\n" + FAST,
+    "[ERROR STA-0500] unknown command\n" + FAST,
 ])
 def test_missing_or_garbled_slack_fails(text):
     print(f"rejecting a timing log of {len(text)} characters")
