@@ -84,7 +84,7 @@ The flow repairs the design at two corners. The slow one is ss at 1.40 V and -40
 | worst setup or recovery slack (ns) | 0 | 111.70 | 116.99 |
 | worst hold or removal slack (ns) | 0 | 1.451 | 0.269 |
 
-The worst hold path at the fast corner runs from the `arm` register to the count. The flow's hold repair has put delay cells on the inputs, whose hold budget is zero. The detailed router leaves no violations (limit 0). `signoff sim signoff/straycoilcharger.toml flow --corner tt` gave these figures in 2 min 21 s.
+The worst hold path at the fast corner runs from the `arm` register to the count. The flow's hold repair has put delay cells on the inputs, whose hold budget is zero. The detailed router leaves no violations (limit 0). `signoff sim signoff/straycoilcharger.toml flow --corner tt` gives these figures in 1.5 to 2.5 minutes.
 
 ## Pins
 
