@@ -28,13 +28,7 @@ def parse_points(text):
     """Figures of every line that signoff sim prints for the sweep, by corner and ESR."""
     points = {}
     for corner, esr, items in LINE.findall(text):
-        figures = {}
-        for item in items.split(", "):
-            name, separator, value = item.partition("=")
-            if not separator:
-                raise ValueError(f"unreadable item '{item}' at {corner}, esr {esr}")
-            figures[name.strip()] = float(value)
-        points[(corner, float(esr))] = figures
+        points[(corner, float(esr))] = sweep_tuning.parse_items(items, f"{corner}, esr {esr}")
     return points
 
 

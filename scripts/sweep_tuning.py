@@ -30,9 +30,16 @@ def parse_figures(text, bench):
     match = re.search(rf"^{re.escape(bench)} [^:\n]*: (.*)$", text, flags=re.M)
     if not match:
         raise ValueError("no figure line for bench " + bench)
+    return parse_items(match.group(1), bench)
+
+
+def parse_items(items, where):
+    """Figures of one line's "name=value" items."""
     figures = {}
-    for item in match.group(1).split(", "):
-        name, _, value = item.partition("=")
+    for item in items.split(", "):
+        name, separator, value = item.partition("=")
+        if not separator:
+            raise ValueError(f"unreadable item '{item}' at {where}")
         figures[name.strip()] = float(value)
     return figures
 

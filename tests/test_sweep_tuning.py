@@ -37,6 +37,11 @@ def test_garbled_value_fails():
         sweep_tuning.parse_figures("c4 tt: net_power_uw=12..5\n", "c4")
 
 
+def test_item_without_value_fails():
+    with pytest.raises(ValueError):
+        sweep_tuning.parse_figures("c4 tt: net_power_uw=12.5, controller_ua\n", "c4")
+
+
 def test_missing_output_fails():
     with pytest.raises(ValueError):
         sweep_tuning.parse_figures("", "c4")
