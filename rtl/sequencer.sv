@@ -15,8 +15,10 @@ module sequencer (
 
     // step on the recovery edge, the falling edge of cmp
     always_ff @(negedge cmp or negedge ready) begin
+        // Reset the count to all ones, so that the first edge after READY counts
+        // as zero and the first period is NCYC+1 edges long like every other.
         if (!ready) begin
-            count <= 4'd0;
+            count <= 4'hf;
             arm   <= 1'b0;
         end else begin
             count <= count_next;
