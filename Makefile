@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the shortest bench of each block, run at the crossings
 CROSSING_BENCHES ?= tripdelay,readyramp,oneshot,halfbridge
 
-.PHONY: all sequencer layout charge pytest test sweep crossings esr clean
+.PHONY: all sequencer layout charge logic pytest test sweep crossings esr clean
 
 CORE := comparator oneshot reference
 GDS := $(CORE:%=build/gds/%.gds)
@@ -47,6 +47,10 @@ charge: sequencer
 	$(SIGNOFF) sim signoff/straycoilcharger.toml charge --corner tt > build/charge.log || { cat build/charge.log; exit 1; }
 	@cat build/charge.log
 	@grep '^charge tt:' build/charge.log | grep -o 'net_power_uw=[^,]*' | sed 's/net_power_uw=/net battery power at tt (schematic): /; s/$$/ uW/'
+
+# the sequencer's self-checking bench and reset test, on the RTL and the gates
+logic: sequencer
+	$(PYTHON) scripts/logic.py
 
 pytest:
 	$(PYTHON) -m pytest -v tests

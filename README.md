@@ -52,15 +52,16 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 
-A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model, the sequencer's own bench and its flow), are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model and the sequencer's flow), are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 | command | what it does |
 | --- | --- |
 | `make charge` | synthesises the sequencer, runs the charge bench at tt and prints the net battery power |
+| `make logic` | synthesises the sequencer and runs its self-checking bench and reset test in Icarus Verilog, on the RTL and on the gate-level netlist |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the comparator, one-shot and reference into build/gds |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and records every result, failures too, in doc/crossings.csv |
@@ -88,10 +89,11 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block and the top level straycoilcharger.spice |
 | rtl/sequencer.sv | the sequencer, synthesised onto sky130_fd_sc_hd by `make sequencer` |
+| scripts/logic.py | runs the sequencer's testbenches on the RTL and the gate-level netlist (`make logic`) |
 | scripts/netlist2spice.py | converts the gate-level netlist to a transistor-level subcircuit |
 | benches/ | ngspice testbenches, one for each bench of the sign-off configuration |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
 | layout/core.py | the script that draws the comparator, one-shot and reference |
 | crossings/ | the corners of the crossings run |
-| tests/ | pytest tests of the converter and of the sweeps' reading of signoff output |
+| tests/ | pytest tests of the converter, the logic bench and the sweeps' reading of signoff output, the sequencer's Icarus testbenches in tests/logic/, and the planted faults |
