@@ -421,6 +421,26 @@ These figures come from the drawn comparator, extracted (capacitance only) and s
 
 The extra edge is a low pulse of about 7 ns on CMP at the first cycle of a growing ring that releases the comparator, and the sense node at tt and ss_cold falls below its limit. Both rows are open.
 
+Sequencer
+---------
+
+The sequencer counts the falling edges of CMP, the comparator's recovery edge, and raises ARM at the (NCYC+1)-th edge for one cycle, after which the count restarts. With code 0 ARM stays high. READY low clears the count and ARM at once, so the first drain after READY rises follows NCYC+1 recovery edges, like every later one. Every falling edge that reaches the flip-flops is counted, so the extra low pulse of the comparator on a growing ring (see Comparator) is counted as a cycle and brings that drain one cycle forward.
+
+``make logic`` runs two Icarus Verilog testbenches in tests/logic/, each on the RTL and on the gate-level netlist from ``make sequencer`` with the kit's functional cell models and unit delays. The self-checking bench compares ARM with a reference model of its own after every event on CMP and READY. It runs every code from 0 to 15, drops and restores READY at random counts, mid-phase and 1 ns either side of a CMP falling edge, and adds 7 ns low pulses inside the high phase, second falls 7 ns after the real one and cycles that never release. The reset test starts with every input and flip-flop unknown, holds READY low while CMP toggles through X, and then checks ARM over eight cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - RTL and gates
+   * - Failed checks of the self-checking bench (of 7330 on each)
+     - 0
+     - 0
+   * - ARM samples unknown after reset (of 28 on each)
+     - 0
+     - 0
+
 Layout
 ------
 
