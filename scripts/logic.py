@@ -14,7 +14,7 @@ RESET = ROOT / "tests" / "logic" / "sequencer_reset_tb.sv"
 RTL = ROOT / "rtl" / "sequencer.sv"
 GATES = ROOT / "build" / "synth" / "sequencer.v"
 
-# A generous guard, the benches finish in well under a second
+# Stop a hung simulation only, since both benches finish in well under a second
 RUN_TIMEOUT_S = 300
 
 
