@@ -150,6 +150,12 @@ Detector output below VSS
 LX above 1.95 V at ss_cold at the start of a drain
    With 4.1 pF on LX, the path from the LX sense inverter to MO's gate took 0.8 ns at ss_cold while the coil lifted LX at 2.5 V/ns. In the half-bridge bench LX reached 2.05 V at 16 mA, before MO was on. The sense threshold is now near 0.6 V instead of VBAT/2, the NAND takes LX's edge on its output device, and the MO driver is skewed for a fast turn-on. LX now peaks at 1.87 V in the same case, and the largest device voltage on the charge bench at ss_cold and 4.8 ohm is 1.86 V. A third MIM unit also fixed it but cost about 4 uW at tt (106.5 against 110.9 uW), so it was not kept.
 
+Sequencer
+---------
+
+First drain after READY one cycle early
+   The count was reset to zero, and the first falling edge of CMP after READY made it one. The first period after READY was therefore NCYC edges long instead of NCYC+1, so with NCYC = 1 ARM rose after edges 1, 3 and 5 instead of 2, 4 and 6. The self-checking logic bench found it at every code from 1 to 15. The count is now reset to all ones, so the first edge counts as zero, and every period is NCYC+1 edges long. The four count flip-flops became set flip-flops, each with its own clock inverter. At tt the first drain after the start of the battery ramp moved from 8.90 to 9.05 us, one tank cycle, and the controller current on the charge bench rose from 14.4 to 14.6 uA.
+
 Charge bench
 ------------
 
