@@ -40,9 +40,9 @@ Performance
      - ff_hot, 1.8 V, 70 C
    * - Net battery power at 6.7 ohm (uW)
      - 100 at tt, 65 at every corner
-     - 111.7
-     - 100.5
-     - 92.3
+     - 111.3
+     - 100.3
+     - 92.0
    * - Ideality index
      -
      - 0.43
@@ -50,19 +50,19 @@ Performance
      - 0.35
    * - Net battery power at 4.8 ohm (uW)
      -
-     - 187.0
-     - 171.7
-     - 167.1
+     - 186.7
+     - 171.4
+     - 166.6
    * - Net battery power with a 1.3 V battery (uW)
      - 65 (stretch)
-     - 104.1
-     - 89.7
-     - 108.1
+     - 103.9
+     - 89.8
+     - 108.0
    * - Controller current, sequencer included (uA)
      - 20 at tt
-     - 14.4
-     - 11.4
-     - 21.8
+     - 14.6
+     - 11.5
+     - 22.1
    * - Comparator trip delay on a 0.3 V ring (ns)
      - 8
      - 6.88
@@ -70,17 +70,17 @@ Performance
      - 6.29
    * - First drain after the start of a 5 us battery ramp (us)
      - 20
-     - 8.90
-     - 10.67
-     - 7.58
+     - 9.05
+     - 10.82
+     - 7.72
    * - First drain after a start with the one-shot latch set (us)
      - 20
-     - 4.48
-     - 5.66
-     - 3.74
+     - 4.63
+     - 5.81
+     - 4.04
    * - Reference within 5% of its final current (us)
      - 15
-     - 4.40
+     - 4.39
      - 5.18
      - 4.25
    * - VC lowest and highest while charging (V)
@@ -91,12 +91,12 @@ Performance
    * - LX highest while charging (V)
      -
      - 1.69
-     - 1.70
+     - 1.71
      - 1.87
    * - Largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V)
      - 1.95
-     - 1.73, 1.73
-     - 1.70, 1.91
+     - 1.73, 1.72
+     - 1.71, 1.86
      - 1.94, 1.94
    * - Drains from 1 us after the link is lost
      - 0
@@ -105,23 +105,23 @@ Performance
      - 0
    * - Battery current from 1 us after the link is lost (uA)
      - 20
-     - 15.5
-     - 12.7
-     - 15.3
+     - 15.6
+     - 12.4
+     - 23.1
    * - Battery current with no link (uA)
      - 20
      - 10.0
      - 7.9
      - 14.9
 
-The trip delay comes from ``signoff sim signoff/straycoilcharger.toml tripdelay --corner CORNER``, and every other row from one ``signoff sim signoff/straycoilcharger.toml charge startup startlatch linkloss nolink halfbridge --corner tt,ss_cold,ff_hot`` on the design as committed. In both the comparator, one-shot and reference are simulated from their extracted layout (capacitance only), and the half-bridge and sequencer from their schematics. A fast part at 1.4 V and 70 C delivers 110.2 uW. The mismatch figures are in the Comparator section.
+The trip delay comes from ``signoff sim signoff/straycoilcharger.toml tripdelay --corner CORNER``, and every other row from ``signoff sim signoff/straycoilcharger.toml charge startup startlatch linkloss nolink --corner CORNER`` runs at tt, ss_cold and ff_hot on the design as committed. In both the comparator, one-shot and reference are simulated from their extracted layout (capacitance only), and the half-bridge and sequencer from their schematics. A fast part at 1.4 V and 70 C delivers 109.8 uW. The mismatch figures are in the Comparator section.
 
 The ideality index is the net battery power over the 260 uW that the 118 mV EMF offers a matched load at 6.7 ohm.
 
 Coil ESR
 --------
 
-The coil's ESR sets the tank's Q and so the power that reaches the battery. The table comes from ``make esr``, which runs the charge bench at four values of ESR at each corner (``scripts/esr_sweep.py``, comparator, one-shot and reference extracted, half-bridge and sequencer from their schematics) and records every point in doc/esr_sweep.csv.
+The coil's ESR sets the tank's Q and so the power that reaches the battery. The table comes from ``make esr``, which runs the charge bench at four values of ESR at each corner (``scripts/esr_sweep.py``, comparator, one-shot and reference extracted, half-bridge and sequencer from their schematics) and records every point in doc/esr_sweep.csv. The sweep was run before the sequencer's first period was corrected (see the design failures). That correction moves net battery power by less than 0.5 uW at 4.8 ohm, but at ss_cold and 4.8 ohm the largest device voltage on LX now reads 1.86 V instead of 1.91 V.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ MO turns on while LX is still rising, so LX passes VBAT with MO already conducti
 Power budget
 ------------
 
-The half-bridge carries three means against the device limit and the link loss, and each one costs power. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built, from ``signoff sim`` runs made while the one-shot's top code bit still had eight ramp units. The design as committed reads 111.7 uW in the same case.
+The half-bridge carries three means against the device limit and the link loss, and each one costs power. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built, from ``signoff sim`` runs made while the one-shot's top code bit still had eight ramp units. The design as committed reads 111.3 uW in the same case.
 
 .. list-table::
    :header-rows: 1
@@ -454,6 +454,7 @@ Limitations
 -----------
 
 - The largest voltage across a 1.8-V device on LX is 1.94 V at ff_hot, 10 mV under the limit. It comes from the zero-current sense device, whose drain falls about 0.14 V below VSS as ON rises, while LX itself peaks at 1.87 V.
+- At ff_hot the battery current from 1 us after the link is lost is 23.1 uA against 20 uA, because one one-shot pulse still falls in that window.
 - On a ring that grows from zero, CMP gives one extra low pulse of about 7 ns at the first cycle that releases the comparator, at every corner, which the sequencer can count as an extra crossing.
 - With 1.5 V peak on VC the comparator's sense node falls to -0.164 V at tt and -0.177 V at ss_cold, below the -0.15 V that its clamp is meant to hold.
 - Below about 1.29 V at ss_cold the one-shot's on-time at code 7 runs more than 25% above its tt value. With code 15 and the zero-current stop this does not set the drain's length.
