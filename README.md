@@ -39,28 +39,29 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 
 | figure | limit | tt, 1.6 V, 27 C | ss_cold, 1.4 V, 0 C | ff_hot, 1.8 V, 70 C |
 | --- | --- | --- | --- | --- |
-| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 111.7 | 100.5 | 92.3 |
-| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 104.1 | 89.7 | 108.1 |
-| controller current, sequencer included (uA) | 20 at tt | 14.4 | 11.4 | 21.8 |
+| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 111.3 | 100.3 | 92.0 |
+| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 103.9 | 89.8 | 108.0 |
+| controller current, sequencer included (uA) | 20 at tt | 14.6 | 11.5 | 22.1 |
 | comparator trip delay on a 0.3 V ring, extracted (ns) | 8 | 6.88 | 7.64 | 6.29 |
-| first drain after the start of a 5 us battery ramp (us) | 20 | 8.90 | 10.67 | 7.58 |
-| reference within 5% of its final current (us) | 15 | 4.40 | 5.18 | 4.25 |
+| first drain after the start of a 5 us battery ramp (us) | 20 | 9.05 | 10.82 | 7.72 |
+| reference within 5% of its final current (us) | 15 | 4.39 | 5.18 | 4.25 |
 | trip point within 12 mV, 40 mismatch samples | 39 of 40 at ss_cold (own rows at tt and ff_hot) | 40 of 40 | 40 of 40 | 40 of 40 |
-| largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V) | 1.95 (own row) | 1.73, 1.73 | 1.70, 1.91 | 1.94, 1.94 |
-| battery current after a loss of the link (uA) | 20 (own row) | 15.5 | 12.7 | 15.3 |
+| largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V) | 1.95 (own row) | 1.73, 1.72 | 1.71, 1.86 | 1.94, 1.94 |
+| battery current after a loss of the link (uA) | 20 (own row) | 15.6 | 12.4 | 23.1 |
 | battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 14.9 |
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 
-A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model and the sequencer's own bench), are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.8 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows, the battery current after a loss of the link at ff_hot and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model), are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, OpenROAD and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_slang`, Icarus Verilog, OpenROAD and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3 with pytest (and matplotlib for `make sweep`), and `signoff`, the sign-off command installed on the design machines. `signoff` is the project's sign-off: it runs the benches at every corner and judges each figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 | command | what it does |
 | --- | --- |
 | `make charge` | synthesises the sequencer, runs the charge bench at tt and prints the net battery power |
+| `make logic` | synthesises the sequencer and runs its self-checking bench and reset test in Icarus Verilog, on the RTL and on the gate-level netlist |
 | `make test` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the comparator, one-shot and reference into build/gds |
 | `make flow` | places and routes the sequencer with ORFS in build/flow and prints its worst setup and hold slack and its route violations (about 2 minutes) |
@@ -104,6 +105,7 @@ The worst hold path at the fast corner runs from the `arm` register to the count
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block and the top level straycoilcharger.spice |
 | rtl/sequencer.sv | the sequencer, synthesised onto sky130_fd_sc_hd by `make sequencer` |
+| scripts/logic.py | runs the sequencer's testbenches on the RTL and the gate-level netlist (`make logic`) |
 | scripts/netlist2spice.py | converts the gate-level netlist to a transistor-level subcircuit |
 | flow/ | the sequencer's ORFS configuration, constraints and per-corner timing script |
 | scripts/flow.py | runs ORFS on the sequencer and reads its timing and route reports |
@@ -112,4 +114,4 @@ The worst hold path at the fast corner runs from the `arm` register to the count
 | doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
 | layout/core.py | the script that draws the comparator, one-shot and reference |
 | crossings/ | the corners of the crossings run |
-| tests/ | pytest tests of the converter, of the sweeps' reading of signoff output and of the flow script's reading of its reports |
+| tests/ | pytest tests of the converter, the logic bench, the flow script's reading of its reports and the sweeps' reading of signoff output, the sequencer's Icarus testbenches in tests/logic/, and the planted faults |
