@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the shortest bench of each block, run at the crossings
 CROSSING_BENCHES ?= tripdelay,readyramp,oneshot,halfbridge
 
-.PHONY: all sequencer layout flow charge logic pytest test sweep crossings esr clean
+.PHONY: all sequencer layout flow charge logic pytest test sweep crossings esr points clean
 
 CORE := comparator oneshot reference
 GDS := $(CORE:%=build/gds/%.gds)
@@ -77,7 +77,12 @@ crossings: sequencer layout
 
 # the charge bench over the coil ESR at each corner, failures recorded too
 esr: sequencer layout
-	-$(PYTHON) scripts/esr_sweep.py --esr 4.8,5.4,6.1,6.7 --jobs 6 --output doc/esr_sweep.csv
+	-$(PYTHON) scripts/charge_sweep.py --at esr=4.8,5.4,6.1,6.7 --jobs 4 --output doc/esr_sweep.csv
+
+# transistor points beside the model's curves over the code and the cycle count at tt
+points: sequencer layout
+	-$(PYTHON) scripts/charge_sweep.py --at code=4,8 --at vdd=1.4,1.6,1.8 --corners tt --jobs 4 --output doc/points_code.csv
+	-$(PYTHON) scripts/charge_sweep.py --at ncyc=1,5 --corners tt --jobs 2 --output doc/points_cycles.csv
 
 clean:
 	rm -rf build

@@ -78,14 +78,14 @@ The sequencer is placed and routed by the stock ORFS flow on the sky130hd platfo
 
 The clock is `cmp` at 147.49 ns (6.78 MHz), and every register steps on its falling edge. `ncyc`, `ready` and `arm` are timed from that edge with a budget of 20% of the period outside the block for setup and none for hold. Inputs are driven by a sky130_fd_sc_hd__inv_2, which is close to the comparator's output stage, and `arm` carries 10 fF for the one-shot's ARM gate. READY is asynchronous to `cmp`, so its input delay only checks recovery and removal over the reset net inside the block. A release that lands within that window of a real falling edge can still move the first count by one cycle. Cells and nets are derated by 5% in both directions (0.95 early, 1.05 late).
 
-The flow repairs the design at two corners. The slow one is ss at 1.40 V and -40 C, because at 1.40 V the cells are slower cold than at 100 C (111.70 against 113.21 ns of setup slack on the routed block). The fast one is ff at 1.95 V and -40 C, which leaves less hold slack than ff at 100 C (0.269 against 0.281 ns). After routing, the script times the final layout with the flow's extracted parasitics in one OpenROAD session per corner, each with its own Liberty alone, and reports the worst of the two. The parasitics come from the platform's single set of OpenRCX rules, so wire spread is covered only by the net derate. The block is 50 um across, so its wires add little delay next to the margins below.
+The flow repairs the design at two corners. The slow one is ss at 1.40 V and -40 C, because at 1.40 V the cells are slower cold than at 100 C (111.70 against 113.21 ns of setup slack on the routed block when the corners were chosen). The fast one is ff at 1.95 V and -40 C, which left less hold slack than ff at 100 C (0.269 against 0.281 ns) when the corners were chosen. After routing, the script times the final layout with the flow's extracted parasitics in one OpenROAD session per corner, each with its own Liberty alone, and reports the worst of the two. The parasitics come from the platform's single set of OpenRCX rules, so wire spread is covered only by the net derate. The block is 50 um across, so its wires add little delay next to the margins below.
 
 | figure | limit | slow (ss, 1.40 V, -40 C) | fast (ff, 1.95 V, -40 C) |
 | --- | --- | --- | --- |
-| worst setup or recovery slack (ns) | 0 | 111.70 | 116.99 |
-| worst hold or removal slack (ns) | 0 | 1.451 | 0.269 |
+| worst setup or recovery slack (ns) | 0 | 111.80 | 117.01 |
+| worst hold or removal slack (ns) | 0 | 1.601 | 0.267 |
 
-The worst hold path at the fast corner runs from the `arm` register to the count. The flow's hold repair has put delay cells on the inputs, whose hold budget is zero. The detailed router leaves no violations (limit 0). `signoff sim signoff/straycoilcharger.toml flow --corner tt` gives these figures in 1.5 to 2.5 minutes.
+The worst hold path at the fast corner runs from the `arm` register to the count. The flow's hold repair has put delay cells on the inputs, whose hold budget is zero. The detailed router leaves no violations (limit 0). `make flow` gave these figures, and `signoff sim signoff/straycoilcharger.toml flow --corner tt` runs the same script in 1.5 to 2.5 minutes.
 
 ## Pins
 
