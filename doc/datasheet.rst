@@ -121,7 +121,7 @@ The ideality index is the net battery power over the 260 uW that the 118 mV EMF 
 Coil ESR
 --------
 
-The coil's ESR sets the tank's Q and so the power that reaches the battery. The table comes from ``make esr``, which runs the charge bench at four values of ESR at each corner (``scripts/esr_sweep.py``, comparator, one-shot and reference extracted, half-bridge and sequencer from their schematics) and records every point in doc/esr_sweep.csv. The sweep was run before the sequencer's first period was corrected (see the design failures). That correction moves net battery power by less than 0.5 uW at 4.8 ohm, but at ss_cold and 4.8 ohm the largest device voltage on LX now reads 1.86 V instead of 1.91 V.
+The coil's ESR sets the tank's Q and so the power that reaches the battery. The table comes from ``make esr``, which runs the charge bench at four values of ESR at each corner (``scripts/charge_sweep.py``, comparator, one-shot and reference extracted, half-bridge and sequencer from their schematics) and records every point in doc/esr_sweep.csv.
 
 .. list-table::
    :header-rows: 1
@@ -134,76 +134,76 @@ The coil's ESR sets the tank's Q and so the power that reaches the battery. The 
      - Largest voltage on a 1.8-V device on LX (V)
    * - tt
      - 4.8
-     - 187.0
+     - 186.6
      - 1.71
      - -0.89, 0.93
-     - 1.729
+     - 1.727
    * - tt
      - 5.4
-     - 158.6
+     - 158.1
      - 1.71
-     - -0.84, 0.87
-     - 1.729
-   * - tt
-     - 6.1
-     - 131.3
-     - 1.70
-     - -0.78, 0.81
+     - -0.83, 0.87
      - 1.728
    * - tt
+     - 6.1
+     - 130.9
+     - 1.70
+     - -0.78, 0.81
+     - 1.727
+   * - tt
      - 6.7
-     - 111.7
+     - 111.2
      - 1.69
      - -0.73, 0.76
-     - 1.727
+     - 1.694
    * - ss_cold
      - 4.8
-     - 171.7
-     - 1.91
+     - 171.4
+     - 1.85
      - -0.92, 0.95
-     - 1.913
+     - 1.855
    * - ss_cold
      - 5.4
      - 144.2
-     - 1.82
+     - 1.84
      - -0.86, 0.89
-     - 1.820
+     - 1.836
    * - ss_cold
      - 6.1
-     - 118.8
+     - 118.6
      - 1.75
      - -0.79, 0.82
-     - 1.755
+     - 1.751
    * - ss_cold
      - 6.7
-     - 100.5
-     - 1.70
+     - 99.9
+     - 1.71
      - -0.75, 0.77
-     - 1.700
+     - 1.719
    * - ff_hot
      - 4.8
-     - 167.1
+     - 166.7
      - 1.89
      - -0.87, 0.91
-     - 1.943
+     - 1.939
    * - ff_hot
      - 5.4
-     - 139.1
+     - 138.4
      - 1.89
      - -0.81, 0.85
-     - 1.938
+     - 1.942
    * - ff_hot
      - 6.1
-     - 111.8
+     - 111.0
      - 1.88
      - -0.76, 0.79
-     - 1.934
+     - 1.937
    * - ff_hot
      - 6.7
-     - 92.3
+     - 91.6
      - 1.87
      - -0.72, 0.75
-     - 1.939
+     - 1.937
 
 Half-bridge timing
 ------------------

@@ -67,6 +67,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | `make flow` | places and routes the sequencer with ORFS in build/flow and prints its worst setup and hold slack and its route violations (about 2 minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and records every result, failures too, in doc/crossings.csv |
 | `make esr` | runs the charge bench at 4.8, 5.4, 6.1 and 6.7 ohm of coil ESR at each corner and records every point, failures too, in doc/esr_sweep.csv |
+| `make points` | runs the charge bench at tt at codes 4 and 8 (1.4, 1.6 and 1.8 V) and at NCYC 1 and 5, the transistor points beside the model's curves, into doc/points_code.csv and doc/points_cycles.csv |
 | `make doc/core.png` | pictures the drawn core for the datasheet |
 | `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
