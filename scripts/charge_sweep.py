@@ -21,7 +21,6 @@ FIGURES = ["net_power_uw", "controller_ua", "lx_max_v", "lx_min_v", "vc_max_v", 
 CONFIG = sweep_tuning.CONFIG_TEMPLATE.format(name=BENCH, deck="benches/charge.sp") + "".join(
     f'[[cell]]\nname = "{cell}"\nlayout = "build/gds/{cell}.gds"\n' for cell in ("comparator", "oneshot", "reference"))
 
-LINE = re.compile(rf"^{BENCH} (\S+)((?: [a-z_]+=[^\s:]+)*): (.*)$", flags=re.M)
 
 
 def parse_sweeps(texts):
@@ -35,16 +34,17 @@ def parse_sweeps(texts):
     return sweeps
 
 
-def parse_points(text):
-    """Figures of every line that signoff sim prints for the sweep, by corner and settings."""
+def parse_points(text, bench=BENCH, wanted=None):
+    """Figures of every line that signoff sim prints for a bench, by corner and settings."""
+    line = re.compile(rf"^{re.escape(bench)} (\S+)((?: [a-z_]+=[^\s:]+)*): (.*)$", flags=re.M)
     points = {}
-    for corner, settings, items in LINE.findall(text):
+    for corner, settings, items in line.findall(text):
         key = [corner]
         for setting in settings.split():
             name, _, value = setting.partition("=")
             key.append((name, float(value)))
         where = " ".join([corner, settings.strip()])
-        points[tuple(key)] = sweep_tuning.parse_items(items, where)
+        points[tuple(key)] = sweep_tuning.parse_items(items, where, wanted)
     return points
 
 

@@ -33,14 +33,15 @@ def parse_figures(text, bench):
     return parse_items(match.group(1), bench)
 
 
-def parse_items(items, where):
-    """Figures of one line's "name=value" items."""
+def parse_items(items, where, wanted=None):
+    """Figures of one line's "name=value" items, those that wanted(name) accepts if given."""
     figures = {}
     for item in items.split(", "):
         name, separator, value = item.partition("=")
         if not separator:
             raise ValueError(f"unreadable item '{item}' at {where}")
-        figures[name.strip()] = float(value)
+        if wanted is None or wanted(name.strip()):
+            figures[name.strip()] = float(value)
     return figures
 
 

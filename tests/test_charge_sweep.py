@@ -62,3 +62,14 @@ def test_garbled_sweep_fails(text):
 def test_repeated_sweep_fails():
     with pytest.raises(ValueError):
         charge_sweep.parse_sweeps(["code=6", "code=10"])
+
+
+def test_other_bench_read_by_name():
+    text = "oneshot tt vdd=1.4: rise=5.2e-07..2.7e-06, ton_code0_ns=7.2, ton_code1_ns=9.4\n"
+    points = charge_sweep.parse_points(text, "oneshot", lambda name: name.startswith("ton_code"))
+    assert points == {("tt", ("vdd", 1.4)): {"ton_code0_ns": 7.2, "ton_code1_ns": 9.4}}
+
+
+def test_unwanted_range_still_fails_when_read():
+    with pytest.raises(ValueError):
+        charge_sweep.parse_points("oneshot tt: rise=5.2e-07..2.7e-06\n", "oneshot")
