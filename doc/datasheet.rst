@@ -27,6 +27,37 @@ Connect the coil between LX and the tuning capacitor C_R, and C_R to VMID. VC is
      - 15
      - at every battery voltage and corner, so the zero-current stop ends each drain
 
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VBAT
+     - power
+     - battery positive, receives the drain current and supplies the gate drivers
+   * - VCTL
+     - power
+     - controller supply (reference, comparator, one-shot, sequencer), tied to VBAT outside the macro
+   * - VSS
+     - ground
+     - common ground and the return of MG
+   * - LX
+     - inout
+     - switch node, to the coil
+   * - VC
+     - input
+     - sensed tank node between the coil and C_R, on a pad with no diode to VSS
+   * - TON[3:0]
+     - input
+     - on-time code, the longest a drain may last
+   * - NCYC[3:0]
+     - input
+     - a drain every NCYC+1 tank cycles
+
 Performance
 -----------
 
@@ -448,7 +479,7 @@ The comparator, one-shot and reference are drawn by layout/core.py (``make layou
 
 .. image:: core.png
 
-The drawn cells measure 6153.7 um2 (comparator), 7682.9 um2 (one-shot) and 7954.4 um2 (reference). The half-bridge and the sequencer are not drawn yet, and their figures come from their schematics.
+The drawn cells measure 6153.7 um2 (comparator), 7682.9 um2 (one-shot) and 7954.4 um2 (reference), 21791 um2 in all. The sequencer, placed and routed by ``make flow``, takes a 50 x 50 um die (2500 um2), set by the platform's power straps rather than by its 26 cells. The half-bridge is not drawn. Its devices and its two 32 x 32 um MIM capacitors on LX take about 4300 um2 if nothing is stacked, an estimate from the device sizes and not a drawing, so the macro comes to about 28600 um2 before pads and the wiring between blocks. Every simulated figure of the half-bridge and the sequencer comes from their schematics.
 
 Limitations
 -----------
