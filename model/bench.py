@@ -226,7 +226,7 @@ vtrigger trigger 0 0
 {on_driver(loads)}
 
 .save v(lx) i(lcoil) i(vbattery)
-.tran 20p 1u
+.tran 50p 1u
 .control
 run
 set wr_singlescale
@@ -442,25 +442,53 @@ cwready ready 0 {loads['ready']}
 cwibc ibcmp 0 {loads['ibcmp']}
 cwibo ibos 0 {loads['ibos']}
 
-.save v(vc) v(cmp) v(on) v(ready) i(vctl)
-.tran 0.1n 4u
+.save v(source) v(vc) v(cmp) v(on) v(ready) i(vctl)
+.tran 0.2n 3u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata controller.txt v(vc) v(cmp) v(on) v(ready) i(vctl)
+wrdata controller.txt v(source) v(vc) v(cmp) v(on) v(ready) i(vctl)
 .endc
 """
     run_deck(corner, "controller", deck(corner, "Model bench: controller on a driven ring", body))
     wave = measure.read_wrdata(corner.directory / "controller.txt",
-                               ["time", "v(vc)", "v(cmp)", "v(on)", "v(ready)", "i(vctl)"])
-    return controller_figures(wave, corner.vdd, cycles)
+                               ["time", "v(source)", "v(vc)", "v(cmp)", "v(on)", "v(ready)", "i(vctl)"])
+    figures = controller_figures(wave, corner.vdd, cycles)
+    figures.update(input_figures(wave, loads["vc"], figures["ready"]))
+    return figures
 
 
-def controller_figures(wave, vdd, cycles, periods=3):
+def input_figures(wave, wire, start, resistance=50.0, below=-0.2):
+    """The comparator's input clamp as a conductance from a knee voltage.
+
+    The current into the VC pin is the source current less the wire load's. Where VC
+    is well below zero the clamp holds the sense node, and a straight line through the
+    pin current against VC gives the clamp's conductance and the voltage where it
+    would carry nothing.
+    """
+    time = wave["time"]
+    vc = wave["v(vc)"]
+    pin = (wave["v(source)"] - vc) / resistance - wire * np.gradient(vc, time)
+    settled = time > start + 0.5e-6
+    clamped = settled & (vc < below)
+    if clamped.sum() < 20:
+        raise BenchError("controller: VC never falls far enough to read the input clamp")
+    slope, intercept = np.polyfit(vc[clamped], pin[clamped], 1)
+    if slope <= 0:
+        raise BenchError("controller: the VC pin draws no clamp current")
+    span = (time[settled][0], time[settled][-1])
+    power = measure.average(time, vc * pin, *span)
+    return dict(input_conductance=float(slope), input_knee=float(-intercept / slope), input_power=power)
+
+
+def controller_figures(wave, vdd, cycles, periods=2):
     time = wave["time"]
     half = vdd / 2
-    ready = measure.first_after(measure.crossings(time, wave["v(ready)"], half, "rising"), 0)
+    if wave["v(ready)"][0] > half:
+        ready = 0.0
+    else:
+        ready = measure.first_after(measure.crossings(time, wave["v(ready)"], half, "rising"), 0)
     rises = [t for t in measure.crossings(time, wave["v(on)"], half, "rising") if t > ready]
     falls = measure.crossings(time, wave["v(on)"], half, "falling")
     if len(rises) < periods + 2:
@@ -512,7 +540,8 @@ def receiver(tank, blocks, cycles, vbat, trip_delay):
         dead_off=blocks["dead_off"], diode_drop=blocks["diode_high_v"], trip_delay=trip_delay,
         offset=blocks["offset"], noise=blocks["noise"], on_time=blocks.get("on_time", 1e-6),
         stop_delay=blocks["stop_delay"], controller_current=blocks.get("controller_current", 0.0),
-        idle_current=blocks["idle_current"], cycles=cycles)
+        idle_current=blocks["idle_current"], cycles=cycles,
+        input_conductance=blocks.get("input_conductance", 0.0), input_knee=blocks.get("input_knee", 0.0))
 
 
 def main():
@@ -574,6 +603,7 @@ def report(corner, model, blocks, result, transistor):
         ("model_mo_loss_uw", result.mo_loss * 1e6),
         ("model_diode_loss_uw", result.diode_loss * 1e6),
         ("model_lx_discharge_uw", result.lx_discharge_loss * 1e6),
+        ("model_input_loss_uw", result.input_loss * 1e6),
         ("model_drain_ns", result.drain_time * 1e9),
         ("model_drain_period_ns", result.drain_period * 1e9),
         ("model_trip_slope_v_per_us", result.trip_slope * 1e-6),
@@ -587,13 +617,16 @@ def report(corner, model, blocks, result, transistor):
         ("dead_time_off_ns", model.dead_off * 1e9),
         ("diode_drop_v", model.diode_drop),
         ("stop_delay_ns", model.stop_delay * 1e9),
-        ("stop_current_ma", -blocks["stop_current"] * 1e3),
+        ("stop_current_ma", blocks["stop_current"] * 1e3),
         ("idle_current_ua", model.idle_current * 1e6),
         ("comparator_delay_ns", blocks["comparator_delay"] * 1e9),
         ("trip_delay_ns", model.trip_delay * 1e9),
         ("trip_point_mv", model.offset * 1e3),
         ("on_time_ns", model.on_time * 1e9),
         ("controller_ua", model.controller_current * 1e6),
+        ("input_conductance_ms", model.input_conductance * 1e3),
+        ("input_knee_mv", model.input_knee * 1e3),
+        ("input_power_test_uw", blocks["input_power"] * 1e6),
         ("noise_estimate_uv", model.noise * 1e6),
         ("jitter_estimate_ps", result.jitter * 1e12),
     ]

@@ -42,12 +42,14 @@ class Receiver:
     controller_current: float
     idle_current: float
     cycles: int
+    input_conductance: float = 0.0
+    input_knee: float = 0.0
 
     def check(self):
         positive = ["inductance", "capacitance", "esr", "emf", "frequency", "vbat",
                     "r_mg", "r_mo", "c_lx", "diode_drop", "on_time"]
         not_negative = ["switched_charge", "dead_on", "dead_off", "trip_delay", "noise",
-                        "stop_delay", "controller_current", "idle_current"]
+                        "stop_delay", "controller_current", "idle_current", "input_conductance"]
         for name in positive:
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:
@@ -56,8 +58,9 @@ class Receiver:
             value = getattr(self, name)
             if not math.isfinite(value) or value < 0:
                 raise ValueError(f"{name} must not be negative, got {value}")
-        if not math.isfinite(self.offset):
-            raise ValueError(f"offset must be finite, got {self.offset}")
+        for name in ("offset", "input_knee"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be finite, got {getattr(self, name)}")
         if int(self.cycles) != self.cycles or self.cycles < 0:
             raise ValueError(f"cycles must be a whole number from 0, got {self.cycles}")
 
@@ -75,6 +78,7 @@ class Result:
     mo_loss: float
     diode_loss: float
     lx_discharge_loss: float
+    input_loss: float
     drain_period: float
     drain_time: float
     trip_slope: float
@@ -114,7 +118,7 @@ class Tank:
         self.omega = 2 * math.pi * receiver.frequency
         self.cache = {}
 
-    def matrix(self, state, diode):
+    def matrix(self, state, diode, clamped=False):
         receiver = self.receiver
         matrix = np.zeros((SIZE, SIZE))
 
@@ -124,6 +128,11 @@ class Tank:
         matrix[CURRENT, VC] = -1 / receiver.inductance
         matrix[CURRENT, SINE] = -receiver.emf / receiver.inductance
         matrix[VC, CURRENT] = 1 / receiver.capacitance
+
+        # comparator input clamp, a conductance from its knee into VC
+        if clamped:
+            matrix[VC, VC] = -receiver.input_conductance / receiver.capacitance
+            matrix[VC, ONE] = receiver.input_conductance * receiver.input_knee / receiver.capacitance
 
         # EMF phase
         matrix[SINE, COSINE] = self.omega
@@ -151,16 +160,18 @@ class Tank:
             return 1 / DIODE_RESISTANCE, -receiver.diode_drop, False
         return 0.0, 0.0, False
 
-    def step_matrix(self, state, diode, duration):
-        key = (state, diode, duration)
+    def step_matrix(self, state, diode, clamped, duration):
+        key = (state, diode, clamped, duration)
         if key not in self.cache:
-            self.cache[key] = expm(self.matrix(state, diode) * duration)
+            if len(self.cache) > 5000:
+                self.cache.clear()
+            self.cache[key] = expm(self.matrix(state, diode, clamped) * duration)
         return self.cache[key]
 
-    def advance(self, vector, state, diode, duration):
+    def advance(self, vector, state, diode, duration, clamped=False):
         if duration <= 0:
             return vector.copy()
-        return self.step_matrix(state, diode, round(duration, 16)) @ vector
+        return self.step_matrix(state, diode, clamped, round(duration, 16)) @ vector
 
 
 class Simulation:
@@ -183,7 +194,8 @@ class Simulation:
         self.vector[ONE] = 1.0
         self.state = RING
         self.diode = None
-        self.energy = dict(received=0.0, esr=0.0, mg=0.0, mo=0.0, diode=0.0, discharge=0.0)
+        self.clamped = False
+        self.energy = dict(received=0.0, esr=0.0, mg=0.0, mo=0.0, diode=0.0, discharge=0.0, input=0.0)
         self.trips = []
         self.slopes = []
         self.drain_time = 0.0
@@ -196,7 +208,10 @@ class Simulation:
         lx = vector[LX]
         emf = receiver.emf * vector[SINE]
         terms = dict(received=-emf * current, esr=receiver.esr * current ** 2,
-                     mg=0.0, mo=0.0, diode=0.0, discharge=0.0)
+                     mg=0.0, mo=0.0, diode=0.0, discharge=0.0, input=0.0)
+        if self.clamped:
+            vc = vector[VC]
+            terms["input"] = receiver.input_conductance * vc * (vc - receiver.input_knee)
         # The switch losses use the coil current, so the fast swing of LX when a
         # switch closes on its capacitance is left to the discharge term.
         if self.state == RING:
@@ -213,7 +228,7 @@ class Simulation:
     def move(self, duration):
         """Advance by duration in the present state, trapezoidal sums for the losses."""
         before = self.powers(self.vector, self.time)
-        after_vector = self.tank.advance(self.vector, self.state, self.diode, duration)
+        after_vector = self.tank.advance(self.vector, self.state, self.diode, duration, self.clamped)
         after = self.powers(after_vector, self.time + duration)
         for name in self.energy:
             self.energy[name] += 0.5 * (before[name] + after[name]) * duration
@@ -221,7 +236,7 @@ class Simulation:
         self.time += duration
 
     def probe(self, duration):
-        return self.tank.advance(self.vector, self.state, self.diode, duration)
+        return self.tank.advance(self.vector, self.state, self.diode, duration, self.clamped)
 
     def root(self, function, duration, iterations=40):
         """Time within the next step at which function of the state changes sign."""
@@ -239,19 +254,35 @@ class Simulation:
         return high
 
     def run_until(self, end, step, events=()):
-        """Step to end, or to the first event (name, function) whose sign changes."""
+        """Step to end, or to the first event (name, function) whose sign changes.
+
+        The comparator's input clamp turns on and off on the way without ending the run.
+        """
+        knee = self.receiver.input_knee
+        clamp = self.receiver.input_conductance > 0
         while self.time < end - 1e-15:
             duration = min(step, end - self.time)
             after = self.probe(duration)
-            for name, function, rising in events:
+            first = None
+            candidates = list(events)
+            if clamp:
+                candidates.append(("clamp", lambda v: v[VC] - knee, self.clamped))
+            for name, function, rising in candidates:
                 value_before = function(self.vector)
                 value_after = function(after)
                 crossed = value_before < 0 <= value_after if rising else value_before > 0 >= value_after
                 if crossed:
                     at = self.root(function, duration)
-                    self.move(at)
-                    return name
-            self.move(duration)
+                    if first is None or at < first[0]:
+                        first = (at, name)
+            if first is None:
+                self.move(duration)
+                continue
+            self.move(first[0])
+            if first[1] == "clamp":
+                self.clamped = not self.clamped
+                continue
+            return first[1]
         return None
 
     # diode clamp of LX during a dead time
@@ -366,6 +397,7 @@ def summarise(receiver, marks, jitter=0.0, slope=0.0, periods=12):
         mo_loss=energy["mo"],
         diode_loss=energy["diode"],
         lx_discharge_loss=energy["discharge"],
+        input_loss=energy["input"],
         drain_period=span / periods,
         drain_time=(end_drain - start_drain) / periods,
         trip_slope=slope,

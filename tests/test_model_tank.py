@@ -74,7 +74,7 @@ def test_driven_at_resonance_reaches_emf_over_r():
 
 def test_energy_balance(nominal):
     losses = (nominal.esr_loss + nominal.mg_loss + nominal.mo_loss + nominal.diode_loss
-              + nominal.lx_discharge_loss)
+              + nominal.lx_discharge_loss + nominal.input_loss)
     assert nominal.received_power - losses == pytest.approx(nominal.conduction_power, rel=0.03)
 
 
