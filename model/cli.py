@@ -29,9 +29,11 @@ PARAMETERS = [
     ("stop-delay", "s", "zero coil current to MO opening"),
     ("controller-current", "A", "controller supply current"),
     ("idle-current", "A", "half-bridge current from VBAT with MG closed"),
+    ("input-conductance", "S", "comparator input clamp on VC, its conductance below the knee"),
+    ("input-knee", "V", "VC at which the input clamp starts to conduct"),
 ]
 # may be negative
-SIGNED = {"offset"}
+SIGNED = {"offset", "input-knee"}
 
 
 class ParameterError(ValueError):
@@ -95,6 +97,7 @@ def print_result(result):
         ("MO conduction", -result.mo_loss, "uW"),
         ("body diodes", -result.diode_loss, "uW"),
         ("LX discharged by MG", -result.lx_discharge_loss, "uW"),
+        ("comparator input clamp", -result.input_loss, "uW"),
     ]
     for label, value, unit in rows:
         print(f"{label:28s} {value * 1e6:10.2f} {unit}")

@@ -175,7 +175,12 @@ class Tank:
 
 
 class Simulation:
-    """Steps the receiver from a cold start and keeps the power terms of every interval."""
+    """Steps the receiver from a cold start and keeps the power terms of every interval.
+
+    The ring's growth between drains is stepped directly rather than taken from the
+    closed-form skip loss (Inductively Coupled CMOS Power Receiver for Embedded
+    Microsensors, chapter 5, section 5.2.2), whose shortcuts assume a Q far above 9.
+    """
 
     ring_step = 0.25e-9
     switch_step = 0.02e-9

@@ -14,7 +14,7 @@ ARGUMENTS = {
     "switched-charge": "5.7e-12", "dead-on": "0.62e-9", "dead-off": "0.44e-9",
     "diode-drop": "0.85", "trip-delay": "7.5e-9", "offset": "-1.7e-3", "noise": "40e-6",
     "on-time": "20e-9", "stop-delay": "1.8e-9", "controller-current": "14e-6",
-    "idle-current": "5e-9", "cycles": "3",
+    "idle-current": "5e-9", "input-conductance": "0.19e-3", "input-knee": "-0.033", "cycles": "3",
 }
 
 
@@ -40,7 +40,7 @@ def test_prints_net_power_and_breakdown():
     assert "noise estimate" in result.stdout
 
 
-@pytest.mark.parametrize("name", ["r-mo", "cycles", "noise"])
+@pytest.mark.parametrize("name", ["r-mo", "cycles", "noise", "input-knee"])
 def test_missing_parameter_fails(name):
     result = run(drop=name)
     assert result.returncode != 0

@@ -128,3 +128,19 @@ def test_negative_value_fails():
 def test_result_fields_are_numbers(nominal):
     for name, value in dataclasses.asdict(nominal).items():
         assert math.isfinite(value), name
+
+
+def test_input_clamp_loads_the_tank(nominal):
+    print("input clamp of 0.2 mS from -30 mV")
+    clamped = predict(receiver(input_conductance=0.2e-3, input_knee=-0.03))
+    assert clamped.input_loss > 5e-6
+    assert nominal.input_loss == 0
+    assert clamped.net_power < nominal.net_power - 0.3 * clamped.input_loss
+
+
+def test_clamp_knee_above_the_swing_costs_more():
+    print("clamp knees at -30 mV and -300 mV")
+    shallow = predict(receiver(input_conductance=0.2e-3, input_knee=-0.03))
+    deep = predict(receiver(input_conductance=0.2e-3, input_knee=-0.3))
+    assert deep.input_loss < 0.5 * shallow.input_loss
+    assert deep.net_power > shallow.net_power

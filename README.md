@@ -52,7 +52,7 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 
-A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the model, the sequencer's own bench and its flow), are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 110.2 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These, and the parts that are not built yet (the sequencer's own bench and its flow), are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
@@ -69,6 +69,43 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
 `.ci/run` installs what the build needs and calls `make test`.
+
+## Model
+
+The model in model/ predicts the net battery power from the tank and from figures of the blocks, and is compared with the whole receiver at each corner by the model bench. It steps the tank from a cold start through each interval of a drain period: the ring with MG closed, the first dead time with LX lifted by the coil on its own capacitance (or clamped by a body diode), the drain through MO into VBAT, its end at zero coil current after the stop delay or at the coded on-time, and the second dead time, after which MG discharges LX. Every interval is a linear system, including the EMF as a sine and cosine pair, so it is stepped exactly by its matrix exponential (Inductively Coupled CMOS Power Receiver for Embedded Microsensors, chapter 4, section 4.1, for the intervals and chapter 5, section 5.2.2, Nonlinear Loss, for the growth of the ring from cycle to cycle, which the model steps directly instead of using the closed-form skip loss). The comparator's input clamp loads VC as a conductance below a knee voltage. The battery power is averaged over 12 whole drain periods once the drains have settled, and the gate and driver charge per drain, the controller current and the half-bridge's idle current are then subtracted. The comparator trips after its delay, moved by its trip point over the slope of VC, and its noise, an estimate from .noise, becomes a timing jitter over which the power is averaged by five Gauss-Hermite points.
+
+You can run the model alone with `python3 -m model predict`, giving every parameter below in SI units. None has a default, and a missing, negative or unparsable value stops it with an error. Write a negative trip point as `--offset=-2e-3`, because the command line would otherwise read it as an option.
+
+| parameter | unit | meaning |
+| --- | --- | --- |
+| `--inductance` | H | coil inductance L_R |
+| `--capacitance` | F | tuning capacitance C_R, with the wire load on VC |
+| `--esr` | ohm | coil series resistance |
+| `--emf` | V | peak induced EMF |
+| `--frequency` | Hz | link frequency |
+| `--vbat` | V | battery voltage |
+| `--r-mg`, `--r-mo` | ohm | on-resistance of MG and MO |
+| `--c-lx` | F | capacitance on LX |
+| `--switched-charge` | C | charge drawn from VBAT in each drain beyond MO's own current (gates and drivers) |
+| `--dead-on`, `--dead-off` | s | MG open to MO closed, and MO open to MG closed |
+| `--diode-drop` | V | body-diode drop at the coil current |
+| `--trip-delay` | s | falling zero crossing of VC to MG opening, with the trip point's share taken out |
+| `--offset` | V | comparator trip point, positive when it trips above zero |
+| `--noise` | V | input-referred rms noise of the comparator, an estimate from .noise |
+| `--on-time` | s | longest drain from MG opening, set by the code |
+| `--stop-delay` | s | zero coil current to MO opening |
+| `--controller-current` | A | controller supply current |
+| `--idle-current` | A | half-bridge current from VBAT with MG closed |
+| `--input-conductance`, `--input-knee` | S, V | comparator input clamp on VC, a conductance below the knee voltage |
+| `--cycles` | | NCYC, a drain every NCYC+1 falling crossings of VC |
+
+The model bench (`python3 -m model bench`, run by signoff at each corner) takes every parameter from block runs at that corner on the netlist that signoff supplies: a free ring and a single drain of the half-bridge on the tank (resistances, LX capacitance, dead times, stop delay, and the gate and driver charge as the battery's charge less MO's current), the switches' drain junctions, the comparator's trip point on a slow ramp, a .noise run of the comparator at its steepest point, and the reference, comparator, one-shot and sequencer on a ring driven at the slope of VC that the model predicts (controller current, trip delay to ON, on-time at code 15 and the input clamp). It then runs benches/charge.sp at the same corner, with only its includes pointed at that netlist, and prints `model_power_uw`, `transistor_power_uw`, `power_error_pct` (magnitude), `power_error_signed_pct` and the parameters.
+
+| figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| model, net battery power (uW) | MODEL_TT | MODEL_SS | MODEL_FF |
+| transistors, charge bench (uW) | TRAN_TT | TRAN_SS | TRAN_FF |
+| error (%), limit 15 at tt and ss_cold | ERR_TT | ERR_SS | ERR_FF |
 
 ## Pins
 
@@ -94,4 +131,5 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | doc/ | the datasheet, the design review, the design failures, and the tuning sweep's results and plot (written by `make sweep`) |
 | layout/core.py | the script that draws the comparator, one-shot and reference |
 | crossings/ | the corners of the crossings run |
-| tests/ | pytest tests of the converter and of the sweeps' reading of signoff output |
+| model/ | the Python power model, its waveform measurements, its command line and the model bench |
+| tests/ | pytest tests of the converter, of the sweeps' reading of signoff output and of the model |
