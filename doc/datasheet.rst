@@ -1,7 +1,7 @@
 STRAYCOILCHARGER datasheet
 ==========================
 
-STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link through an off-chip series tank. The ground switch MG holds LX at VSS while the tank rings. Every NCYC+1 cycles, at the falling zero crossing of VC, the one-shot opens MG and closes the battery switch MO, and the coil current flows into the battery until it reaches zero or the coded on-time ends, whichever comes first. Every figure on this page is from simulation in ngspice with the kit's models, junction areas and estimated wire loads, and each section says whether it comes from the schematic or the extracted core. None comes from the model, which is not built yet.
+STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link through an off-chip series tank. The ground switch MG holds LX at VSS while the tank rings. Every NCYC+1 cycles, at the falling zero crossing of VC, the one-shot opens MG and closes the battery switch MO, and the coil current flows into the battery until it reaches zero or the coded on-time ends, whichever comes first. Every figure on this page is from simulation in ngspice with the kit's models, junction areas and estimated wire loads, and each section says whether it comes from the schematic or the extracted core. None comes from the model.
 
 Application circuit
 -------------------

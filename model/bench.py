@@ -37,7 +37,7 @@ class BenchError(RuntimeError):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
     if not match:
         raise BenchError(f"not a SPICE number: {text}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
@@ -553,36 +553,41 @@ def main():
 
     # the whole receiver in the background
     charge = run_deck(corner, "charge", charge_text(corner), background=True)
-    blocks = dict(vc_wire=loads["vc"])
     try:
-        blocks.update(diode_deck(corner, devices))
-        blocks.update(ring_deck(corner, tank, loads))
-        blocks.update(drain_deck(corner, tank, loads))
-        blocks.update(offset_deck(corner, loads))
-        blocks.update(noise_deck(corner, blocks["offset"], blocks["bias"]))
-
-        # first pass for the slope of VC at the trip
-        first = predict(receiver(tank, blocks, cycles, corner.vdd, FIRST_TRIP_DELAY), points=1)
-        amplitude = first.trip_slope / (2 * math.pi * tank["frequency"])
-        blocks["test_amplitude"] = amplitude
-        blocks.update(controller_deck(corner, tank, loads, amplitude, cycles))
+        blocks, model, result = blocks_and_model(corner, tank, loads, cycles, devices)
+        transistor = measure.figures(finish("charge", charge))
     except BaseException:
-        charge[0].kill()
-        charge[0].wait()
+        if charge[0].poll() is None:
+            charge[0].kill()
+            charge[0].wait()
         charge[1].close()
         raise
+    if "net_power_uw" not in transistor:
+        raise BenchError("charge: no net_power_uw")
+    return corner, model, blocks, result, transistor["net_power_uw"]
+
+
+def blocks_and_model(corner, tank, loads, cycles, devices):
+    blocks = dict(vc_wire=loads["vc"])
+    blocks.update(diode_deck(corner, devices))
+    blocks.update(ring_deck(corner, tank, loads))
+    blocks.update(drain_deck(corner, tank, loads))
+    blocks.update(offset_deck(corner, loads))
+    blocks.update(noise_deck(corner, blocks["offset"], blocks["bias"]))
+
+    # first pass for the slope of VC at the trip
+    first = predict(receiver(tank, blocks, cycles, corner.vdd, FIRST_TRIP_DELAY), points=1)
+    amplitude = first.trip_slope / (2 * math.pi * tank["frequency"])
+    blocks["test_amplitude"] = amplitude
+    blocks.update(controller_deck(corner, tank, loads, amplitude, cycles))
 
     # trip delay to MG opening, with the offset's share at the test slope taken out
     test_slope = 2 * math.pi * tank["frequency"] * amplitude
     trip_delay = blocks["crossing_to_on"] + blocks["on_to_mg_off"] + blocks["offset"] / test_slope
     blocks["trip_delay"] = trip_delay
     model = receiver(tank, blocks, cycles, corner.vdd, trip_delay)
-    result = predict(model)
-
-    transistor = measure.figures(finish("charge", charge))
-    if "net_power_uw" not in transistor:
-        raise BenchError("charge: no net_power_uw")
-    return corner, model, blocks, result, transistor["net_power_uw"]
+    progress("stepping the model")
+    return blocks, model, predict(model)
 
 
 def report(corner, model, blocks, result, transistor):
@@ -638,7 +643,7 @@ def report(corner, model, blocks, result, transistor):
 def run():
     try:
         report(*main())
-    except (BenchError, measure.WaveformError, ValueError, OSError) as error:
+    except (BenchError, measure.WaveformError, ValueError, OSError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     return 0
