@@ -330,28 +330,46 @@ vsupply vctl 0 {{vdd}}
 vramp ramp 0 pwl(0 300m 0.5u 300m 1u 40m 3.667u -40m)
 rsource ramp vc 1k
 
-* one-shot as the comparator's load, never armed
-rlow low 0 10k
+* one-shot armed at code 15 with its STOP held low, so the trip fires its longest pulse
+rarm vctl arm 10k
+rton0 vctl ton0 10k
+rton1 vctl ton1 10k
+rton2 vctl ton2 10k
+rton3 vctl ton3 10k
 xref vctl 0 ibcmp ibos ready reference
 vmeter ibcmp ibcmpm 0
 xcmp vctl 0 vc ibcmpm cmp comparator
-xos vctl 0 cmp low ready low low low low ibos low on oneshot
+xos vctl 0 cmp arm ready ton0 ton1 ton2 ton3 ibos 0 on oneshot
 cwire cmp 0 {loads['cmp']}
 
-.save v(vc) v(cmp) i(vmeter)
+* half-bridge as ON's load, LX held quiet
+xhb vctl 0 lx on stophb halfbridge
+rlx lx 0 1k
+cwlx lx 0 {loads['lx']}
+cwon on 0 {loads['on']}
+cwstop stophb 0 {loads['stop']}
+
+.save v(vc) v(cmp) v(on) i(vmeter)
 .tran 1n 3.667u
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(vc) v(cmp) i(vmeter)
+wrdata offset.txt v(vc) v(cmp) v(on) i(vmeter)
 .endc
 """
-    run_deck(corner, "offset", deck(corner, "Model bench: comparator trip point", body))
-    wave = measure.read_wrdata(corner.directory / "offset.txt", ["time", "v(vc)", "v(cmp)", "i(vmeter)"])
+    run_deck(corner, "offset", deck(corner, "Model bench: comparator trip point and on-time", body))
+    wave = measure.read_wrdata(corner.directory / "offset.txt", ["time", "v(vc)", "v(cmp)", "v(on)", "i(vmeter)"])
+    return offset_figures(wave, corner.vdd)
+
+
+def offset_figures(wave, vdd):
     time = wave["time"]
-    trip = measure.first_after(measure.crossings(time, wave["v(cmp)"], corner.vdd / 2, "rising"), 1e-6)
-    return dict(offset=float(np.interp(trip, time, wave["v(vc)"])),
+    half = vdd / 2
+    trip = measure.first_after(measure.crossings(time, wave["v(cmp)"], half, "rising"), 1e-6)
+    rise = measure.first_after(measure.crossings(time, wave["v(on)"], half, "rising"), trip)
+    fall = measure.first_after(measure.crossings(time, wave["v(on)"], half, "falling"), rise)
+    return dict(offset=float(np.interp(trip, time, wave["v(vc)"])), on_time=fall - rise,
                 bias=abs(measure.average(time, wave["i(vmeter)"], 0.5e-6, 1e-6)))
 
 
@@ -418,7 +436,7 @@ vsource source 0 sin(0 {amplitude} {frequency})
 rsource source vc 50
 cwvc vc 0 {loads['vc']}
 
-* code 15, the longest, with the one-shot's STOP held low
+* code 15, the longest, with the one-shot's STOP from the half-bridge as in the top level
 rton0 vctl ton0 10k
 rton1 vctl ton1 10k
 rton2 vctl ton2 10k
@@ -427,10 +445,13 @@ rton3 vctl ton3 10k
 
 xref vctl 0 ibcmp ibos ready reference
 xcmp vctl 0 vc ibcmp cmp comparator
-xos vctl 0 cmp arm ready ton0 ton1 ton2 ton3 ibos 0 on oneshot
+xos vctl 0 cmp arm ready ton0 ton1 ton2 ton3 ibos stophb on oneshot
 xseq cmp ready ncyc0 ncyc1 ncyc2 ncyc3 arm vctl 0 sequencer
 
 * half-bridge as ON's load, LX held quiet
+* With LX held low the half-bridge gives up each drain, so the one-shot's pulse ends
+* early as it does when charging. A pulse held for the whole code drew about 1.2 uA
+* more at tt than the charge bench's controller.
 xhb vbat 0 lx on stophb halfbridge
 rlx lx 0 1k
 cwlx lx 0 {loads['lx']}
@@ -490,26 +511,24 @@ def controller_figures(wave, vdd, cycles, periods=2):
     else:
         ready = measure.first_after(measure.crossings(time, wave["v(ready)"], half, "rising"), 0)
     rises = [t for t in measure.crossings(time, wave["v(on)"], half, "rising") if t > ready]
-    falls = measure.crossings(time, wave["v(on)"], half, "falling")
     if len(rises) < periods + 2:
         raise BenchError(f"controller: {len(rises)} drains after READY, {periods + 2} needed")
     vc_falls = measure.crossings(time, wave["v(vc)"], 0.0, "falling")
     cmp_rises = measure.crossings(time, wave["v(cmp)"], half, "rising")
 
     # delays of the drains after the first, which may start mid-count
-    trip_delays, on_delays, widths = [], [], []
+    trip_delays, on_delays = [], []
     for rise in rises[1:]:
         crossing = max(t for t in vc_falls if t < rise)
         trip_delays.append(measure.first_after(cmp_rises, crossing) - crossing)
         on_delays.append(rise - crossing)
-        widths.append(measure.first_after(falls, rise) - rise)
 
     # drain spacing and the controller current over whole drain periods
     start, end = rises[-1 - periods], rises[-1]
     spacing = (end - start) / periods
     current = -measure.average(time, wave["i(vctl)"], start, end)
     return dict(comparator_delay=float(np.mean(trip_delays)), crossing_to_on=float(np.mean(on_delays)),
-                on_time=float(np.mean(widths)), controller_current=current, drain_spacing=spacing,
+                controller_current=current, drain_spacing=spacing,
                 ready=ready)
 
 
@@ -538,7 +557,7 @@ def receiver(tank, blocks, cycles, vbat, trip_delay):
         r_mg=blocks["r_mg"], r_mo=blocks["r_mo"], c_lx=blocks["c_lx"],
         switched_charge=blocks["switched_charge"], dead_on=blocks["dead_on"],
         dead_off=blocks["dead_off"], diode_drop=blocks["diode_high_v"], trip_delay=trip_delay,
-        offset=blocks["offset"], noise=blocks["noise"], on_time=blocks.get("on_time", 1e-6),
+        offset=blocks["offset"], noise=blocks["noise"], on_time=blocks["on_time"],
         stop_delay=blocks["stop_delay"], controller_current=blocks.get("controller_current", 0.0),
         idle_current=blocks["idle_current"], cycles=cycles,
         input_conductance=blocks.get("input_conductance", 0.0), input_knee=blocks.get("input_knee", 0.0))

@@ -79,3 +79,25 @@ def test_no_clamp_current_fails():
 def test_small_ring_fails():
     with pytest.raises(bench.BenchError):
         bench.input_figures(clamp_wave(0.2e-3, -0.04, amplitude=0.1), 0.0, 0.0)
+
+
+def test_trip_point_and_on_time_read_back():
+    print("ramp through zero, trip at -2 mV, 27 ns pulse")
+    time = np.linspace(0, 3e-6, 30001)
+    vc = np.where(time < 1e-6, 0.3, 0.04 - 30e3 * (time - 1e-6) * 1.0)
+    trip = 1e-6 + 0.042 / 30e3
+    cmp = np.where(time > trip, 1.6, 0.0)
+    on = np.where((time > trip + 5e-9) & (time < trip + 32e-9), 1.6, 0.0)
+    wave = {"time": time, "v(vc)": vc, "v(cmp)": cmp, "v(on)": on, "i(vmeter)": -np.full_like(time, 1e-6)}
+    found = bench.offset_figures(wave, 1.6)
+    assert found["offset"] == pytest.approx(-0.002, abs=0.2e-3)
+    assert found["on_time"] == pytest.approx(27e-9, abs=0.3e-9)
+    assert found["bias"] == pytest.approx(1e-6)
+
+
+def test_no_pulse_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    wave = {"time": time, "v(vc)": -time, "v(cmp)": np.where(time > 2e-6, 1.6, 0.0),
+            "v(on)": np.zeros_like(time), "i(vmeter)": np.zeros_like(time)}
+    with pytest.raises(bench.measure.WaveformError):
+        bench.offset_figures(wave, 1.6)
