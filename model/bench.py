@@ -367,7 +367,9 @@ def offset_figures(wave, vdd):
     time = wave["time"]
     half = vdd / 2
     trip = measure.first_after(measure.crossings(time, wave["v(cmp)"], half, "rising"), 1e-6)
-    rise = measure.first_after(measure.crossings(time, wave["v(on)"], half, "rising"), trip)
+    # ON follows CMP within one coarse step of this run, so both edges can interpolate
+    # into the same step and ON read a few picoseconds early
+    rise = measure.first_after(measure.crossings(time, wave["v(on)"], half, "rising"), trip - 5e-9)
     fall = measure.first_after(measure.crossings(time, wave["v(on)"], half, "falling"), rise)
     return dict(offset=float(np.interp(trip, time, wave["v(vc)"])), on_time=fall - rise,
                 bias=abs(measure.average(time, wave["i(vmeter)"], 0.5e-6, 1e-6)))

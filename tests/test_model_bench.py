@@ -101,3 +101,15 @@ def test_no_pulse_fails():
             "v(on)": np.zeros_like(time), "i(vmeter)": np.zeros_like(time)}
     with pytest.raises(bench.measure.WaveformError):
         bench.offset_figures(wave, 1.6)
+
+
+def test_on_edge_in_the_trip_step_is_read():
+    print("ON and CMP rising within the same 1 ns step")
+    time = np.arange(0, 3e-6, 1e-9)
+    vc = np.where(time < 1e-6, 0.3, 0.04 - 30e3 * (time - 1e-6))
+    trip = 2.4425e-6
+    cmp = np.interp(time, [0, trip - 0.5e-9, trip + 0.5e-9, 3e-6], [0, 0, 1.6, 1.6])
+    on = np.interp(time, [0, trip - 0.6e-9, trip + 0.4e-9, trip + 20e-9, trip + 21e-9, 3e-6],
+                   [0, 0, 1.6, 1.6, 0, 0])
+    wave = {"time": time, "v(vc)": vc, "v(cmp)": cmp, "v(on)": on, "i(vmeter)": np.zeros_like(time)}
+    assert bench.offset_figures(wave, 1.6)["on_time"] == pytest.approx(20e-9, abs=1e-9)

@@ -99,13 +99,15 @@ You can run the model alone with `python3 -m model predict`, giving every parame
 | `--input-conductance`, `--input-knee` | S, V | comparator input clamp on VC, a conductance below the knee voltage |
 | `--cycles` | | NCYC, a drain every NCYC+1 falling crossings of VC |
 
-The model bench (`python3 -m model bench`, run by signoff at each corner) takes every parameter from block runs at that corner on the netlist that signoff supplies: a free ring and a single drain of the half-bridge on the tank (resistances, LX capacitance, dead times, stop delay, and the gate and driver charge as the battery's charge less MO's current), the switches' drain junctions, the comparator's trip point on a slow ramp, a .noise run of the comparator at its steepest point, and the reference, comparator, one-shot and sequencer on a ring driven at the slope of VC that the model predicts (controller current, trip delay to ON, on-time at code 15 and the input clamp). It then runs benches/charge.sp at the same corner, with only its includes pointed at that netlist, and prints `model_power_uw`, `transistor_power_uw`, `power_error_pct` (magnitude), `power_error_signed_pct` and the parameters.
+The model bench (`python3 -m model bench`, run by signoff at each corner) takes every parameter from block runs at that corner on the netlist that signoff supplies: a free ring and a single drain of the half-bridge on the tank (resistances, LX capacitance, dead times, stop delay, and the gate and driver charge as the battery's charge less MO's current), the switches' drain junctions, the comparator's trip point on a slow ramp, which also fires the one-shot for its on-time at code 15, a .noise run of the comparator at its steepest point, and the reference, comparator, one-shot and sequencer on a ring driven at the slope of VC that the model predicts (controller current, trip delay to ON and the input clamp). It then runs benches/charge.sp at the same corner, with only its includes pointed at that netlist, and prints `model_power_uw`, `transistor_power_uw`, `power_error_pct` (magnitude), `power_error_signed_pct` and the parameters.
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| model, net battery power (uW) | MODEL_TT | MODEL_SS | MODEL_FF |
-| transistors, charge bench (uW) | TRAN_TT | TRAN_SS | TRAN_FF |
-| error (%), limit 15 at tt and ss_cold | ERR_TT | ERR_SS | ERR_FF |
+| model, net battery power (uW) | 112.8 | 99.8 | FFMODEL |
+| transistors, charge bench (uW) | 111.7 | 100.5 | 92.3 |
+| error (%), limit 15 at tt and ss_cold | +1.0 | -0.7 | FFERR |
+
+The comparator's input clamp is the term that an ideal tank leaves out. Below about -35 mV on VC it holds the sense node through the series resistor, so it loads the tank with about 0.19 mS on every negative half-cycle and costs about 15 uW. Without it the model read 6.9% high at tt. The bench takes about 9 minutes at each corner, most of it the charge run. The controller current is taken with the one-shot's pulses ended by the half-bridge, as in the top level. Held for the whole code 15 on-time they drew 15.6 uA at tt against the charge bench's 14.35 uA.
 
 ## Pins
 
