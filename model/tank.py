@@ -185,14 +185,13 @@ class Simulation:
     ring_step = 0.25e-9
     switch_step = 0.02e-9
 
-    def __init__(self, receiver, timing_shift=0.0, free_cycles=12, drains=28, average=12):
+    def __init__(self, receiver, timing_shift=0.0, free_cycles=12, drains=28):
         receiver.check()
         self.receiver = receiver
         self.tank = Tank(receiver)
         self.timing_shift = timing_shift
         self.free_cycles = free_cycles
         self.drains = drains
-        self.average = average
         self.time = 0.0
         self.vector = np.zeros(SIZE)
         self.vector[COSINE] = 1.0
@@ -352,13 +351,14 @@ class Simulation:
         self.energy["discharge"] += 0.5 * receiver.c_lx * self.vector[LX] ** 2
         self.state = RING
 
-    def next_falling_crossing(self):
-        found = None
-        while found is None:
-            found = self.run_until(self.time + 1e-6, self.ring_step,
-                                   [("crossing", lambda v: v[VC], False)])
-        # step off the crossing so the next search starts past it
-        return found
+    def next_falling_crossing(self, longest=100e-6):
+        found = self.run_until(self.time + longest, self.ring_step,
+                               [("crossing", lambda v: v[VC], False)])
+        if found is None:
+            raise ValueError(f"VC does not cross zero within {longest * 1e6:.0f} us")
+
+    def step_past_crossing(self):
+        self.run_until(self.time + 1e-12, self.ring_step)
 
     def run(self, jitter=0.0):
         receiver = self.receiver
@@ -366,7 +366,7 @@ class Simulation:
         # free ring from a cold start
         for _ in range(self.free_cycles):
             self.next_falling_crossing()
-            self.run_until(self.time + 1e-12, self.ring_step)
+            self.step_past_crossing()
 
         # a drain at every NCYC+1 falling crossing
         marks = []
@@ -374,7 +374,7 @@ class Simulation:
             for count in range(receiver.cycles + 1):
                 self.next_falling_crossing()
                 if count < receiver.cycles:
-                    self.run_until(self.time + 1e-12, self.ring_step)
+                    self.step_past_crossing()
             marks.append((self.time, dict(self.energy), self.vector[CHARGE],
                           self.drain_time, self.ended_by_code))
             self.drain_cycle(jitter)
@@ -425,7 +425,7 @@ def predict(receiver, points=5, periods=12):
     trip, and the power is averaged over a normal distribution of that jitter.
     """
     receiver.check()
-    simulation = Simulation(receiver, average=periods)
+    simulation = Simulation(receiver)
     marks = simulation.run()
     slope = float(np.mean(simulation.slopes[-periods:]))
     nominal = summarise(receiver, marks, 0.0, slope, periods)
@@ -437,7 +437,7 @@ def predict(receiver, points=5, periods=12):
     nodes, weights = hermite_points(points)
     total = None
     for node, weight in zip(nodes, weights):
-        shifted = Simulation(receiver, timing_shift=node * jitter, average=periods)
+        shifted = Simulation(receiver, timing_shift=node * jitter)
         result = summarise(receiver, shifted.run(), jitter, slope, periods)
         values = dataclasses.asdict(result)
         if total is None:
