@@ -103,9 +103,9 @@ The model bench (`python3 -m model bench`, run by signoff at each corner) takes 
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| model, net battery power (uW) | 112.8 | 99.8 | FFMODEL |
+| model, net battery power (uW) | 112.8 | 99.8 | 94.2 |
 | transistors, charge bench (uW) | 111.7 | 100.5 | 92.3 |
-| error (%), limit 15 at tt and ss_cold | +1.0 | -0.7 | FFERR |
+| error (%), limit 15 at tt and ss_cold | +1.0 | -0.7 | +2.1 |
 
 The comparator's input clamp is the term that an ideal tank leaves out. Below about -35 mV on VC it holds the sense node through the series resistor, so it loads the tank with about 0.19 mS on every negative half-cycle and costs about 15 uW. Without it the model read 6.9% high at tt. The bench takes about 9 minutes at each corner, most of it the charge run. The controller current is taken with the one-shot's pulses ended by the half-bridge, as in the top level. Held for the whole code 15 on-time they drew 15.6 uA at tt against the charge bench's 14.35 uA.
 
