@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the shortest bench of each block, run at the crossings
 CROSSING_BENCHES ?= tripdelay,readyramp,oneshot,halfbridge
 
-.PHONY: all sequencer layout flow charge logic pytest test sweep crossings esr points clean
+.PHONY: all sequencer layout flow charge logic pytest test sweep crossings esr points model-sweeps clean
 
 CORE := comparator oneshot reference
 GDS := $(CORE:%=build/gds/%.gds)
@@ -83,6 +83,11 @@ esr: sequencer layout
 points: sequencer layout
 	-$(PYTHON) scripts/charge_sweep.py --at code=4,8 --at vdd=1.4,1.6,1.8 --corners tt --jobs 4 --output doc/points_code.csv
 	-$(PYTHON) scripts/charge_sweep.py --at ncyc=1,5 --corners tt --jobs 2 --output doc/points_cycles.csv
+
+# the model's curves for the datasheet, parameters from block runs at tt (1.4, 1.6 and
+# 1.8 V), ss_cold and ff_hot, with the points of make esr and make points beside them
+model-sweeps: sequencer layout
+	$(PYTHON) scripts/model_sweeps.py --jobs 6
 
 clean:
 	rm -rf build

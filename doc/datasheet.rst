@@ -1,7 +1,7 @@
 STRAYCOILCHARGER datasheet
 ==========================
 
-STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link through an off-chip series tank. The ground switch MG holds LX at VSS while the tank rings. Every NCYC+1 cycles, at the falling zero crossing of VC, the one-shot opens MG and closes the battery switch MO, and the coil current flows into the battery until it reaches zero or the coded on-time ends, whichever comes first. Every figure on this page is from simulation in ngspice with the kit's models, junction areas and estimated wire loads, and each section says whether it comes from the schematic or the extracted core. None comes from the model.
+STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link through an off-chip series tank. The ground switch MG holds LX at VSS while the tank rings. Every NCYC+1 cycles, at the falling zero crossing of VC, the one-shot opens MG and closes the battery switch MO, and the coil current flows into the battery until it reaches zero or the coded on-time ends, whichever comes first. Every figure on this page is from simulation in ngspice with the kit's models, junction areas and estimated wire loads, or from the Python power model whose parameters come from such simulations. Each section says whether its figures come from the model, the schematic or the extracted core.
 
 Application circuit
 -------------------
@@ -297,6 +297,62 @@ The half-bridge carries three means against the device limit and the link loss, 
      - -0.1
 
 The zero-current stop costs most, because a drain now runs until the coil current reaches zero instead of ending at the on-time of highest power, and the reverse current that flows before the stop reaches MO (about 2 mA at tt) goes back to the tank. The capacitor on LX costs 7.5 uW because MG discharges it at the end of every drain. Without it LX reaches 2.67 V at tt. The longer, wider MO costs nothing that the charge bench resolves at tt. At ff_hot the old MO leaks 6.3 uA with the battery across it, about 11 uW, and the new one 25 nA (operating point of MO alone). A third capacitor unit with a larger MO driver read 106.5 uW at tt and was not kept. The detector draws current only while ON is high.
+
+Power model
+-----------
+
+The Python model in model/ steps the tank interval by interval through each drain period (the ring with MG closed, the dead times, the drain through MO and its end at zero current or at the code) and subtracts the gate charge, the controller current and the half-bridge's idle current. Its parameters come from block runs of the half-bridge, comparator, one-shot and controller at the same corner, described in the README. The model bench compares it with the charge bench at each corner. The figures below come from the model bench's runs in ``make model-sweeps`` (``signoff sim signoff/straycoilcharger.toml model``), with the core extracted in the block runs and in the charge bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net battery power (uW)
+     - tt, 1.4 V
+     - tt, 1.6 V
+     - tt, 1.8 V
+     - ss_cold
+     - ff_hot
+   * - Model
+     - 110.3
+     - 112.5
+     - 105.4
+     - 99.5
+     - 93.6
+   * - Transistors, charge bench
+     - 109.3
+     - 111.2
+     - 103.8
+     - 99.9
+     - 91.6
+   * - Difference (%), limit 15 at tt and ss_cold
+     - +0.9
+     - +1.1
+     - +1.4
+     - -0.4
+     - +2.2
+
+At tt and 1.6 V the model receives 561.0 uW from the link and loses 345.8 uW in the coil's ESR, 35.1 uW in MG, 6.4 uW in MO, 8.5 uW when MG discharges LX and 14.7 uW in the comparator's input clamp, which loads VC on every negative half-cycle. Of the 150.6 uW that reaches the battery, 14.8 uW goes back into gate and driver charge and 23.3 uW into the controller. The comparator's input-referred noise, an estimate from a .noise run of its front end, is 41 uV rms, which is about 1.3 ps of trip jitter on the slope of VC. The model with that noise and without it differs by less than 0.001 uW.
+
+Design curves
+-------------
+
+The curves come from the model in ``make model-sweeps``, which steps it with the block figures of the runs above, one parameter changed at a time. The markers are transistor points on the charge bench with the core extracted, from ``make esr`` (ESR at each corner), ``make points`` (codes 4 and 8 at each battery voltage, NCYC 1 and 5 at tt) and the model bench's own charge runs (code 15 and NCYC 3). The tables are in doc/model_*.csv.
+
+The ideality index is net battery power over the power that the EMF offers a matched load, EMF squared over eight times the ESR. At 118 mV it is 0.43 at 6.7 ohm and 0.52 at 4.8 ohm. Below about 90 uW available (about 70 mV of EMF at 6.7 ohm) the controller's 23 uW and the gate charge exceed what the drains deliver, and the net power is negative.
+
+.. image:: ideality.png
+
+Net battery power falls from about 188 uW at 4.8 ohm to 112 uW at 6.7 ohm at tt. The model stays within 2.2% of every transistor point. It reads high at tt and ff_hot and low at ss_cold, by 2.0% at 4.8 ohm (167.9 against 171.4 uW).
+
+.. image:: model_esr.png
+
+Below code 4 the drain ends while the coil current is still high, and the power falls steeply. From code 8 upward the zero-current stop ends every drain and the code no longer matters. The model puts the highest power at codes 5 and 6 (117.7 uW at 1.6 V, about 5 uW above code 15). Those codes end the drain with current still flowing, which lifts LX at the end of the drain, and on the charge bench code 4 at 1.8 V takes a device on LX to 1.952 V against the 1.95 V rule, so code 15 is used at every voltage.
+
+.. image:: model_code.png
+
+A drain every three or four cycles (NCYC = 2 or 3) gives the most power, 115.1 and 112.5 uW at tt in the model. A drain every cycle (NCYC = 0) takes more charge from the battery than the tank delivers.
+
+.. image:: model_cycles.png
 
 Tuning
 ------

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
      - The coil lifts LX past VBAT within 0.2 ns, and MO's drain diode then carries 5 to 11 mA for the rest of each dead time, 15 to 40 uW that the budget and the model left out.
      - high
      - MO turns on once LX has passed VBAT/2 (a sense inverter on LX gates the MO driver), MG after a fixed non-overlap. The budget has its own line, and the model takes the dead times from the half-bridge bench.
-     - The charge bench, and the half-bridge bench, which prints both dead times and the body-diode conduction time at each corner. The model is not built yet.
+     - The charge bench, and the half-bridge bench, which prints both dead times and the body-diode conduction time at each corner. The model bench takes the dead times and the diode drop from its own half-bridge runs, and model_agreement holds it within 15% of the charge bench at tt and ss_cold.
    * - R3
      - A one-shot timed by C times a fixed threshold over the reference current stretches 1.3 to 1.9 times at ss_cold, past the point where the coil current reverses.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
      - A model without the controller draw and the dead times reads 23 to 39% high, and the closed-form skip loss doubles the loss, so agreement would rest on two cancelling errors.
      - high
      - The model steps the tank cycle by cycle and takes the controller current and dead times from block runs.
-     - Not built yet (model_agreement is listed in signoff/pending).
+     - The model bench and its row model_agreement at tt and ss_cold. The model's controller current comes from a run of the reference, comparator, one-shot and sequencer on a driven ring, and the tank is stepped interval by interval.
    * - R7
      - A one-shot latch that wakes up firing holds MO on and MG off until the reference starts, so LX steps with the tank in series and VC rings to about -2.3 V.
      - medium

@@ -171,6 +171,18 @@ READY edge missing with the battery already up
 One-shot bench stopped by the half-bridge
    The one-shot bench loads the one-shot with the half-bridge and holds LX down through 1 kohm. Once the half-bridge gave up every drain whose LX did not pass VBAT within 6 to 11 ns, its STOP would have ended each pulse there, and the bench would have read the give-up time instead of the coded on-time. The one-shot's STOP is now held low in that bench and the half-bridge's STOP is left on its own wire load. The on-times read the same as on the bench without the zero-current stop, within 0.01 ns.
 
+Power model
+-----------
+
+Model high without the comparator's input clamp
+   The first model read 6.9% above the charge bench at tt. Below about -35 mV on VC the comparator's clamp holds its sense node through the series resistor and draws current from the tank on every negative half-cycle, about 0.19 mS and 15 uW at tt, which an ideal tank leaves out. The model bench now reads the clamp's conductance and knee from its controller run, and the model loads VC with them below the knee.
+
+Controller current high with the one-shot's STOP held low
+   The model bench's controller run first held the one-shot's STOP low, so every pulse ran for the whole code 15 on-time and the controller drew 15.6 uA at tt against 14.35 uA on the charge bench. The run now wires STOP from the half-bridge as the top level does, and the current matches the charge bench at the three corners.
+
+Model sweep read shortened figure lines
+   The first run of ``make model-sweeps`` read the model bench's figures from the summary lines of ``signoff sim``, which end in "and 10 more" once a bench prints many figures, and stopped on that text. The script now reads each run's own log.
+
 Layout
 ------
 

@@ -6,14 +6,14 @@ import concurrent.futures
 import csv
 import dataclasses
 import pathlib
+import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import charge_sweep  # noqa: E402
-from model import bench  # noqa: E402
+from model import bench, measure  # noqa: E402
 from model.tank import Receiver, predict  # noqa: E402
 
 CONFIG = "signoff/straycoilcharger.toml"
@@ -40,23 +40,31 @@ def log(message):
     print(f"model_sweeps: {message}", flush=True)
 
 
-def simulate(benches, corners, supplies, folder, jobs):
+def simulate(benches, corners, supplies, folder, jobs, reuse=False):
     """Model and one-shot benches through signoff, their figures by (bench, corner, vdd)."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(jobs),
                "--out", str(folder.relative_to(ROOT))]
     if supplies:
         command += ["--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in supplies)]
-    log(" ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    if reuse:
+        log("reading the runs of an earlier " + " ".join(command))
+    else:
+        log(" ".join(command))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.log").write_text(result.stdout + result.stderr)
+
+    # signoff shortens its summary lines, so the figures are read from each run's own log
     figures = {}
-    # the one-shot prints its pulse times as ranges, and only the on-times are read
-    wanted = {"oneshot": lambda name: name.startswith("ton_code")}
     for name in benches:
-        for key, values in charge_sweep.parse_points(result.stdout, name, wanted.get(name)).items():
-            settings = dict(key[1:])
-            figures[(name, key[0], settings.get("vdd"))] = values
+        for run in sorted((folder / "spec" / name).glob("*")):
+            corner, _, vdd = run.name.partition("_vdd_")
+            if name == "model":
+                values = measure.figures((run / "command.log").read_text())
+            else:
+                values = {match.group(1): float(match.group(2)) for match in
+                          re.finditer(r"^(ton_code\d+_ns) = (\S+)$", (run / "run.log").read_text(), re.M)}
+            figures[(name, corner, float(vdd) if vdd else None)] = values
     return command, figures
 
 
@@ -113,7 +121,7 @@ def plot(arguments, curves, points, command):
         plt.close(figure)
         log(f"wrote doc/{name}")
 
-    note = "lines: model; markers: transistors (extracted core)"
+    note = "lines: model, markers: transistors with the core extracted"
     colours = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C2", 1.4: "C3", 1.6: "C0", 1.8: "C4"}
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
@@ -123,7 +131,7 @@ def plot(arguments, curves, points, command):
         axes.plot(float(row["esr"]), float(row["net_power_uw"]), "o", color=colours[row["corner"]])
     axes.set_xlabel("coil ESR (ohm)")
     axes.set_ylabel("net battery power (uW)")
-    finish(figure, axes, "model_esr.png", f"Net power against ESR, 118 mV EMF ({note})")
+    finish(figure, axes, "model_esr.png", f"Net power against ESR, 118 mV EMF\n{note}")
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for vdd, series in curves["code"].items():
@@ -132,7 +140,7 @@ def plot(arguments, curves, points, command):
         axes.plot(float(row["code"]), float(row["net_power_uw"]), "o", color=colours[float(row["vdd"])])
     axes.set_xlabel("on-time code TON")
     axes.set_ylabel("net battery power (uW)")
-    finish(figure, axes, "model_code.png", f"Net power against the code at 6.7 ohm ({note})")
+    finish(figure, axes, "model_code.png", f"Net power against the code, tt, 6.7 ohm\n{note}")
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     axes.plot(*zip(*curves["cycles"]), color="C0", label="tt model")
@@ -140,7 +148,7 @@ def plot(arguments, curves, points, command):
         axes.plot(float(row["ncyc"]), float(row["net_power_uw"]), "o", color="C0")
     axes.set_xlabel("cycle count NCYC (a drain every NCYC+1 cycles)")
     axes.set_ylabel("net battery power (uW)")
-    finish(figure, axes, "model_cycles.png", f"Net power against the cycle count, tt, 6.7 ohm ({note})")
+    finish(figure, axes, "model_cycles.png", f"Net power against the cycle count, tt, 6.7 ohm\n{note}")
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for esr, series in curves["ideality"].items():
@@ -150,19 +158,22 @@ def plot(arguments, curves, points, command):
         axes.plot(available, float(row["net_power_uw"]) / available, "o", color="C0" if float(row["esr"]) > 6 else "C1")
     axes.set_xlabel("power available from the link into a matched load (uW)")
     axes.set_ylabel("ideality index")
-    finish(figure, axes, "ideality.png", f"Ideality index against available power ({note})")
+    finish(figure, axes, "ideality.png", f"Ideality index against available power, tt\n{note}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the block runs that an earlier call left in build/model_sweeps")
     arguments = parser.parse_args(argv)
     folder = ROOT / "build" / "model_sweeps"
 
     # block runs at tt over the supply, and at the other corners
     runs = concurrent.futures.ThreadPoolExecutor(2)
-    typical = runs.submit(simulate, ["model", "oneshot"], ["tt"], SUPPLIES, folder / "tt", min(arguments.jobs, 6))
-    others = runs.submit(simulate, ["model"], ["ss_cold", "ff_hot"], None, folder / "corners", 2)
+    typical = runs.submit(simulate, ["model", "oneshot"], ["tt"], SUPPLIES, folder / "tt", min(arguments.jobs, 6),
+                          arguments.reuse)
+    others = runs.submit(simulate, ["model"], ["ss_cold", "ff_hot"], None, folder / "corners", 2, arguments.reuse)
     command_tt, figures = typical.result()
     command_corners, more = others.result()
     figures.update(more)

@@ -29,7 +29,7 @@ The coil is the only DC path of VC, and it returns to LX, which sits at ground e
 
 ## Results
 
-The comparator, one-shot and reference are drawn by layout/core.py (`make layout`) and pass DRC and LVS in `signoff run signoff/core.toml`. Every bench of signoff/straycoilcharger.toml simulates their extraction (capacitance only), with the half-bridge and the sequencer from their schematics. The table below comes from `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER` runs of the design as committed, and no figure in it comes from the model. `make test` runs the same benches in `signoff run`, which prints its own table. The datasheet in doc/datasheet.rst gives more figures and says which run made each.
+The comparator, one-shot and reference are drawn by layout/core.py (`make layout`) and pass DRC and LVS in `signoff run signoff/core.toml`. Every bench of signoff/straycoilcharger.toml simulates their extraction (capacitance only), with the half-bridge and the sequencer from their schematics. The table below comes from `signoff sim signoff/straycoilcharger.toml BENCH --corner CORNER` runs of the design as committed. Only its last row comes partly from the model, whose figures are from the model bench's runs in `make model-sweeps` at each corner. The sequencer's logic bench and reset test read 0 failed checks and 0 unknown outputs (`make logic`), and its routed timing is in the section on its flow below. `make test` runs the same benches in `signoff run`, which prints its own table. The datasheet in doc/datasheet.rst gives more figures and says which run made each.
 
 | cell | area (um2), from `signoff run signoff/core.toml` |
 | --- | --- |
@@ -51,6 +51,7 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 | battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 14.9 |
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
+| net battery power, model against the charge bench (uW) | 15% apart at tt and ss_cold | 112.5 against 111.2, +1.1% | 99.5 against 99.9, -0.4% | 93.6 against 91.6, +2.2% |
 
 A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.8 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows, the battery current after a loss of the link at ff_hot and the 140 uW stretch goal are not met. These are listed in [signoff/pending](signoff/pending).
 
@@ -68,6 +69,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, Yosys with `read_s
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges that the three corners leave out, and records every result, failures too, in doc/crossings.csv |
 | `make esr` | runs the charge bench at 4.8, 5.4, 6.1 and 6.7 ohm of coil ESR at each corner and records every point, failures too, in doc/esr_sweep.csv |
 | `make points` | runs the charge bench at tt at codes 4 and 8 (1.4, 1.6 and 1.8 V) and at NCYC 1 and 5, the transistor points beside the model's curves, into doc/points_code.csv and doc/points_cycles.csv |
+| `make model-sweeps` | runs the model bench at tt (1.4, 1.6 and 1.8 V), ss_cold and ff_hot and the one-shot bench at tt, then steps the model over the ESR, the code, the cycle count and the EMF, into doc/model_*.csv and the datasheet's curves (about 20 minutes on 8 cores) |
 | `make doc/core.png` | pictures the drawn core for the datasheet |
 | `make sweep` | sweeps the on-time code, the supply and C_R on the charge bench at tt (about 15 minutes on 8 cores) and records the results in doc/ |
 
@@ -119,11 +121,13 @@ You can run the model alone with `python3 -m model predict`, giving every parame
 
 The model bench (`python3 -m model bench`, run by signoff at each corner) takes every parameter from block runs at that corner on the netlist that signoff supplies: a free ring and a single drain of the half-bridge on the tank (resistances, LX capacitance, dead times, stop delay, and the gate and driver charge as the battery's charge less MO's current), the switches' drain junctions, the comparator's trip point on a slow ramp, which also fires the one-shot for its on-time at code 15, a .noise run of the comparator at its steepest point, and the reference, comparator, one-shot and sequencer on a ring driven at the slope of VC that the model predicts (controller current, trip delay to ON and the input clamp). It then runs benches/charge.sp at the same corner, with only its includes pointed at that netlist, and prints `model_power_uw`, `transistor_power_uw`, `power_error_pct` (magnitude), `power_error_signed_pct` and the parameters.
 
+The table comes from the model bench's runs in `make model-sweeps` (`signoff sim signoff/straycoilcharger.toml model` at each corner).
+
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| model, net battery power (uW) | 112.8 | 99.8 | 94.2 |
-| transistors, charge bench (uW) | 111.7 | 100.5 | 92.3 |
-| error (%), limit 15 at tt and ss_cold | +1.0 | -0.7 | +2.1 |
+| model, net battery power (uW) | 112.5 | 99.5 | 93.6 |
+| transistors, charge bench (uW) | 111.2 | 99.9 | 91.6 |
+| error (%), limit 15 at tt and ss_cold | +1.1 | -0.4 | +2.2 |
 
 The comparator's input clamp is the term that an ideal tank leaves out. Below about -35 mV on VC it holds the sense node through the series resistor, so it loads the tank with about 0.19 mS on every negative half-cycle and costs about 15 uW. Without it the model read 6.9% high at tt. The bench takes about 9 minutes at each corner, most of it the charge run. The controller current is taken with the one-shot's pulses ended by the half-bridge, as in the top level. Held for the whole code 15 on-time they drew 15.6 uA at tt against the charge bench's 14.35 uA.
 
