@@ -77,24 +77,24 @@ def simulate(name, sources, folder, defines=()):
     return ran.stdout
 
 
-def bench(name, design, folder, defines=()):
-    """Failed checks of the self-checking bench on one design."""
-    output = simulate(name, [BENCH, *design], folder, defines)
+def counted(name, testbench, figure, design, folder, defines=()):
+    """One figure of a testbench on one design, refused when it made no checks."""
+    output = simulate(name, [testbench, *design], folder, defines)
     if read_figure(output, "checks") == 0:
         raise LogicError(f"{name}: no checks were made")
-    failures = read_figure(output, "failures")
-    progress(f"{name}: failures = {failures}")
-    return failures
+    value = read_figure(output, figure)
+    progress(f"{name}: {figure} = {value}")
+    return value
+
+
+def bench(name, design, folder, defines=()):
+    """Failed checks of the self-checking bench on one design."""
+    return counted(name, BENCH, "failures", design, folder, defines)
 
 
 def reset(name, design, folder, defines=()):
     """Unknown outputs after reset on one design."""
-    output = simulate(name, [RESET, *design], folder, defines)
-    if read_figure(output, "checks") == 0:
-        raise LogicError(f"{name}: no checks were made")
-    unknown = read_figure(output, "unknown_outputs")
-    progress(f"{name}: unknown_outputs = {unknown}")
-    return unknown
+    return counted(name, RESET, "unknown_outputs", design, folder, defines)
 
 
 def main(argv=None):
