@@ -156,6 +156,9 @@ Sequencer
 First drain after READY one cycle early
    The count was reset to zero, and the first falling edge of CMP after READY made it one. The first period after READY was therefore NCYC edges long instead of NCYC+1, so with NCYC = 1 ARM rose after edges 1, 3 and 5 instead of 2, 4 and 6. The self-checking logic bench found it at every code from 1 to 15. The count is now reset to all ones, so the first edge counts as zero, and every period is NCYC+1 edges long. The four count flip-flops became set flip-flops, each with its own clock inverter. At tt the first drain after the start of the battery ramp moved from 8.90 to 9.05 us, one tank cycle, and the controller current on the charge bench rose from 14.4 to 14.6 uA. The later drains moved by one cycle too, so at ff_hot one one-shot pulse now falls in the link-loss bench's window from 1 us after the step (none before), and the battery current there reads 23.1 uA instead of 15.3 uA, above its 20 uA limit. At tt and ss_cold the window already held one pulse, and the current reads 15.6 and 12.4 uA.
 
+Logic bench refused under its planted fault
+   The logic script exited 1 whenever the testbenches found a failure, so under the planted sequencer that arms one cycle early, sign-off took the bench for a run that gave no figure and the fault was not counted as caught. The script now exits non-zero only when a testbench cannot be built or run or its figures cannot be read, and prints 2276 failures under that fault.
+
 Charge bench
 ------------
 
