@@ -184,7 +184,7 @@ Controller current high with the one-shot's STOP held low
    The model bench's controller run first held the one-shot's STOP low, so every pulse ran for the whole code 15 on-time and the controller drew 15.6 uA at tt against 14.35 uA on the charge bench. The run now wires STOP from the half-bridge as the top level does, and the current matches the charge bench at the three corners.
 
 Model sweep read shortened figure lines
-   The first run of ``make model-sweeps`` read the model bench's figures from the summary lines of ``signoff sim``, which end in "and 10 more" once a bench prints many figures, and stopped on that text. The script now reads each run's own log.
+   The first run of ``make model-sweeps`` read the model bench's figures from the summary lines of ``signoff sim``, which end in "and 10 more" once a bench prints many figures, and stopped on that text. The script now reads each run's own log. The charge and tuning sweeps read the same summary lines; their lines still fitted, but they now read the run logs too, through one reader (``scripts/runlogs.py``), and each clears its run folder first so that no earlier log stands in for a point.
 
 Layout
 ------

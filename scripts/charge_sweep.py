@@ -6,9 +6,11 @@ import csv
 import itertools
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
+import runlogs
 import sweep_tuning
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -22,7 +24,6 @@ CONFIG = sweep_tuning.CONFIG_TEMPLATE.format(name=BENCH, deck="benches/charge.sp
     f'[[cell]]\nname = "{cell}"\nlayout = "build/gds/{cell}.gds"\n' for cell in ("comparator", "oneshot", "reference"))
 
 
-
 def parse_sweeps(texts):
     """Swept parameters and their values from "name=v1,v2" arguments."""
     sweeps = {}
@@ -34,18 +35,14 @@ def parse_sweeps(texts):
     return sweeps
 
 
-def parse_points(text, bench=BENCH, wanted=None):
-    """Figures of every line that signoff sim prints for a bench, by corner and settings."""
-    line = re.compile(rf"^{re.escape(bench)} (\S+)((?: [a-z_]+=[^\s:]+)*): (.*)$", flags=re.M)
-    points = {}
-    for corner, settings, items in line.findall(text):
-        key = [corner]
-        for setting in settings.split():
-            name, _, value = setting.partition("=")
-            key.append((name, float(value)))
-        where = " ".join([corner, settings.strip()])
-        points[tuple(key)] = sweep_tuning.parse_items(items, where, wanted)
-    return points
+def read_point(out, corner, settings):
+    """Figures of one point from its run's log, and "ran" or the reason that it failed."""
+    try:
+        figures = runlogs.read(runlogs.run_folder(out, BENCH, corner, settings))
+    except (OSError, ValueError) as error:
+        return {}, f"failed: {error}"
+    missing = [figure for figure in FIGURES if figure not in figures]
+    return figures, (f"failed: no {', '.join(missing)}" if missing else "ran")
 
 
 def main(argv=None):
@@ -65,14 +62,16 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "sweep.toml"
     config.write_text(CONFIG)
+    out = folder / "run"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), BENCH, "--corner", ",".join(corners)]
     for text in arguments.at:
         command += ["--at", text]
-    command += ["-j", str(arguments.jobs), "--out", str((folder / "run").relative_to(ROOT))]
+    command += ["-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
     print("charge_sweep: " + " ".join(command), flush=True)
+    # no log of an earlier sweep may stand in for a point of this one
+    shutil.rmtree(out, ignore_errors=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
-    points = parse_points(result.stdout)
 
     # record every point, a missing one as failed
     failed = 0
@@ -83,13 +82,13 @@ def main(argv=None):
         writer.writerow(["corner"] + list(sweeps) + ["status"] + FIGURES)
         for corner in corners:
             for values in itertools.product(*sweeps.values()):
-                key = (corner,) + tuple(zip(sweeps, values))
                 label = f"{corner} " + " ".join(f"{n}={v:g}" for n, v in zip(sweeps, values))
-                figures = points.get(key)
-                if figures is None or any(figure not in figures for figure in FIGURES):
+                figures, status = read_point(out, corner, list(zip(sweeps, values)))
+                if status != "ran":
                     failed += 1
-                    writer.writerow([corner, *values, f"failed: exit {result.returncode}"] + [""] * len(FIGURES))
-                    print(f"charge_sweep: {label} failed", flush=True)
+                    writer.writerow([corner, *values, f"{status} (signoff sim exit {result.returncode})"]
+                                    + [""] * len(FIGURES))
+                    print(f"charge_sweep: {label} {status}", flush=True)
                     continue
                 writer.writerow([corner, *values, "ran"] + [figures[figure] for figure in FIGURES])
                 print(f"charge_sweep: {label}: {figures['net_power_uw']} uW", flush=True)

@@ -6,14 +6,14 @@ import concurrent.futures
 import csv
 import dataclasses
 import pathlib
-import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import bench, measure  # noqa: E402
+import runlogs  # noqa: E402
+from model import bench  # noqa: E402
 from model.tank import Receiver, predict  # noqa: E402
 
 CONFIG = "signoff/straycoilcharger.toml"
@@ -57,14 +57,10 @@ def simulate(benches, corners, supplies, folder, jobs, reuse=False):
     # signoff shortens its summary lines, so the figures are read from each run's own log
     figures = {}
     for name in benches:
-        for run in sorted((folder / "spec" / name).glob("*")):
-            corner, _, vdd = run.name.partition("_vdd_")
-            if name == "model":
-                values = measure.figures((run / "command.log").read_text())
-            else:
-                values = {match.group(1): float(match.group(2)) for match in
-                          re.finditer(r"^(ton_code\d+_ns) = (\S+)$", (run / "run.log").read_text(), re.M)}
-            figures[(name, corner, float(vdd) if vdd else None)] = values
+        for corner in corners:
+            for vdd in supplies or [None]:
+                settings = [("vdd", vdd)] if vdd else []
+                figures[(name, corner, vdd)] = runlogs.read(runlogs.run_folder(folder, name, corner, settings))
     return command, figures
 
 

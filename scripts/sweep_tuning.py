@@ -7,8 +7,11 @@ import csv
 import itertools
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
+
+import runlogs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG_TEMPLATE = """include = "signoff/straycoilcharger.limits.toml"
@@ -23,26 +26,6 @@ schematic = "build/sequencer.spice"
 name = "{name}"
 deck = "{deck}"
 """
-
-
-def parse_figures(text, bench):
-    """Figures of the line that signoff sim prints for a bench."""
-    match = re.search(rf"^{re.escape(bench)} [^:\n]*: (.*)$", text, flags=re.M)
-    if not match:
-        raise ValueError("no figure line for bench " + bench)
-    return parse_items(match.group(1), bench)
-
-
-def parse_items(items, where, wanted=None):
-    """Figures of one line's "name=value" items, those that wanted(name) accepts if given."""
-    figures = {}
-    for item in items.split(", "):
-        name, separator, value = item.partition("=")
-        if not separator:
-            raise ValueError(f"unreadable item '{item}' at {where}")
-        if wanted is None or wanted(name.strip()):
-            figures[name.strip()] = float(value)
-    return figures
 
 
 def make_deck(folder, name, code, capacitance_pf):
@@ -70,13 +53,17 @@ def run_point(folder, code, vdd, capacitance_pf):
     deck = make_deck(folder, name, code, capacitance_pf)
     config = folder / f"{name}.toml"
     config.write_text(CONFIG_TEMPLATE.format(name=name, deck=deck.relative_to(ROOT)))
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", "tt", "--at", f"vdd={vdd}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out = folder / name
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", "tt", "--at", f"vdd={vdd}",
+               "--out", str(out.relative_to(ROOT))]
+    # no log of an earlier sweep may stand in for this point
+    shutil.rmtree(out, ignore_errors=True)
+    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     row = {"code": code, "vdd": vdd, "ctune_pf": capacitance_pf}
     try:
-        figures = parse_figures(result.stdout, name)
+        figures = runlogs.read(runlogs.run_folder(out, name, "tt", [("vdd", vdd)]))
         row.update(net_power_uw=figures["net_power_uw"], controller_ua=figures["controller_ua"], status="ok")
-    except (ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError) as error:
         row.update(net_power_uw="", controller_ua="", status=f"failed: {error}")
     print(f"sweep: code {code}, {vdd} V, {capacitance_pf} pF: {row['net_power_uw'] or row['status']}", flush=True)
     return row

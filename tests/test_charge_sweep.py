@@ -1,4 +1,4 @@
-"""Tests of the charge sweep's reading of signoff output."""
+"""Tests of the charge sweep's arguments and its reading of each run's log."""
 
 import pathlib
 import sys
@@ -9,42 +9,43 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import charge_sweep  # noqa: E402
-
-OUTPUT = (
-    "chargesweep tt esr=4.8: net_power_uw=187, lx_max_v=1.713, vc_min_v=-0.89293\n"
-    "chargesweep ff_hot esr=6.7: net_power_uw=92.284, lx_max_v=1.8745, vc_min_v=-0.71845\n"
-    "chargesweep tt code=6 vdd=1.4: net_power_uw=80.5\n"
-    "chargesweep tt code=10 vdd=1.4: net_power_uw=101.5\n"
-    "Not a sign-off. Schematic of sequencer, halfbridge; runs in build/charge_sweep/run/spec\n"
-)
+import runlogs  # noqa: E402
 
 
-def test_known_figures():
-    points = charge_sweep.parse_points(OUTPUT)
-    assert points[("tt", ("esr", 4.8))]["net_power_uw"] == 187
-    assert points[("ff_hot", ("esr", 6.7))]["vc_min_v"] == -0.71845
+def write_point(out, corner, settings, text):
+    folder = runlogs.run_folder(out, charge_sweep.BENCH, corner, settings)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
 
 
-def test_points_kept_apart():
-    points = charge_sweep.parse_points(OUTPUT)
-    assert len(points) == 4
-    assert points[("tt", ("esr", 4.8))]["lx_max_v"] < points[("ff_hot", ("esr", 6.7))]["lx_max_v"]
-    assert points[("tt", ("code", 6.0), ("vdd", 1.4))]["net_power_uw"] == 80.5
-    assert points[("tt", ("code", 10.0), ("vdd", 1.4))]["net_power_uw"] == 101.5
+FULL = "".join(f"{figure} = {index + 0.5}\n" for index, figure in enumerate(charge_sweep.FIGURES))
 
 
-def test_other_bench_is_not_read():
-    assert charge_sweep.parse_points("charge tt esr=4.8: net_power_uw=187\n") == {}
+def test_point_read_from_its_own_run(tmp_path):
+    write_point(tmp_path, "tt", [("esr", 4.8)], FULL.replace("net_power_uw = 0.5", "net_power_uw = 187"))
+    write_point(tmp_path, "ff_hot", [("esr", 6.7)], FULL.replace("net_power_uw = 0.5", "net_power_uw = 92.3"))
+    figures, status = charge_sweep.read_point(tmp_path, "tt", [("esr", 4.8)])
+    assert status == "ran" and figures["net_power_uw"] == 187
+    figures, status = charge_sweep.read_point(tmp_path, "ff_hot", [("esr", 6.7)])
+    assert status == "ran" and figures["net_power_uw"] == 92.3
 
 
-def test_garbled_value_fails():
-    with pytest.raises(ValueError):
-        charge_sweep.parse_points("chargesweep tt esr=4.8: net_power_uw=18..7\n")
+def test_point_without_a_run_fails(tmp_path):
+    write_point(tmp_path, "tt", [("code", 4), ("vdd", 1.4)], FULL)
+    _, status = charge_sweep.read_point(tmp_path, "tt", [("code", 4), ("vdd", 1.6)])
+    assert status.startswith("failed: no run.log")
 
 
-def test_item_without_value_fails():
-    with pytest.raises(ValueError):
-        charge_sweep.parse_points("chargesweep tt esr=4.8: net_power_uw\n")
+def test_point_missing_a_figure_fails(tmp_path):
+    write_point(tmp_path, "tt", [("esr", 4.8)], FULL.replace("lx_max_v", "lx_peak_v"))
+    _, status = charge_sweep.read_point(tmp_path, "tt", [("esr", 4.8)])
+    assert status == "failed: no lx_max_v"
+
+
+def test_point_with_a_garbled_figure_fails(tmp_path):
+    write_point(tmp_path, "tt", [("esr", 4.8)], FULL.replace("= 0.5", "= 0..5"))
+    _, status = charge_sweep.read_point(tmp_path, "tt", [("esr", 4.8)])
+    assert status.startswith("failed: figure net_power_uw is not a number")
 
 
 def test_sweeps_read_in_order():
@@ -62,14 +63,3 @@ def test_garbled_sweep_fails(text):
 def test_repeated_sweep_fails():
     with pytest.raises(ValueError):
         charge_sweep.parse_sweeps(["code=6", "code=10"])
-
-
-def test_other_bench_read_by_name():
-    text = "oneshot tt vdd=1.4: rise=5.2e-07..2.7e-06, ton_code0_ns=7.2, ton_code1_ns=9.4\n"
-    points = charge_sweep.parse_points(text, "oneshot", lambda name: name.startswith("ton_code"))
-    assert points == {("tt", ("vdd", 1.4)): {"ton_code0_ns": 7.2, "ton_code1_ns": 9.4}}
-
-
-def test_unwanted_range_still_fails_when_read():
-    with pytest.raises(ValueError):
-        charge_sweep.parse_points("oneshot tt: rise=5.2e-07..2.7e-06\n", "oneshot")
