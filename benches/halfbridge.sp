@@ -29,7 +29,10 @@ xin2n on onbar 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xin2p on onbar vbat vbat sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstopload 0 stop 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xhb vbat 0 lx on stop halfbridge
+* READY low in the operating point clears the half-bridge's back-off, as at power-up
+vready ready 0 pwl(0 0 0.1n {vdd})
+
+xhb vbat 0 lx on stop ready halfbridge
 
 * wire loads as in the top level
 cwlx lx 0 300f

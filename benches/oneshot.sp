@@ -10,7 +10,7 @@ cbattery vbat 0 1u
 * down the half-bridge gives up every drain and would end each pulse early.
 xref vbat 0 ibcmp ibos ready reference
 xos vbat 0 trig arm ready ton0 ton1 ton2 ton3 ibos 0 on oneshot
-xhb vbat 0 lx on stophb halfbridge
+xhb vbat 0 lx on stophb ready halfbridge
 rlx lx 0 1k
 cwlx lx 0 300f
 cwon on 0 10f

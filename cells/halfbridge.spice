@@ -1,6 +1,6 @@
 * Half-bridge with adaptive dead time and zero-current stop
 
-.subckt halfbridge VBAT VSS LX ON STOP
+.subckt halfbridge VBAT VSS LX ON STOP READY
 
 * power switches
 XMG LX NG VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=120 ad=174 as=176.9 pd=34.8 ps=55.38  $ 0.72 ohm at tt from the kit's 870 ohm um
@@ -34,12 +34,14 @@ XSPP PGB PG VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XONN ONB ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XONP ONB ON VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* MG gate: high only while the drain is off (ON low or stopped) and MO is off
+* MG gate: high only while the drain is off (ON low, stopped or refused) and MO is off
 XNRP1 NR1 ON VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized for the gate's rise
 XNRP3 NR1 STOPB VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRP4 NR1 HOLDB VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ HOLDB settles long before ON rises, so minimum
 XNRP2 NGP PGB NR1 VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNRN1 NGP ON NR2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, MG opens as fast as before
-XNRN3 NR2 STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRN1 NGP ON NR2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ series three, each 1.5 times the former pair's width, MG opens as fast as before
+XNRN3 NR2 STOPB NR3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNRN4 NR3 HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNRN2 NGP PGB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MG driver, taper of about 3.5
@@ -104,6 +106,48 @@ XDL1N DL1 ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 XDLC VSS DL1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate load of about 35 fF
 XDL2N ONLATE DL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDL2P ONLATE DL1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* back-off: a drain given up refuses the next one
+* A drain is given up when the ring is too weak to lift LX past VBAT, as when the link
+* fades or is lost. Opening MG for it still costs MG's gate charge from the battery
+* (about 5.8 pC with the one-shot's share). HOLD is a flip-flop clocked by ON: its master
+* takes GIVEN-and-not-HOLD while ON is high, its slave passes it on when ON falls. With
+* HOLD set the next drain keeps MG closed, so LX stays low and MO off, and the drain is
+* given up after the usual 6 to 11 ns; that refused drain clears HOLD, and its full
+* length gives the master time to take the clear. A weak ring thus costs at most every
+* other drain and rings for twice as long before the next. The master's pull-down is
+* gated by ON itself, so the short low pulse of GIVEN just after every drain, when
+* PASSED clears while ONLATE is still high, arrives after the master has closed.
+* READY low clears the master, and with it the slave, since the one-shot holds ON low
+* until READY rises; so the first drain after power-up is never refused, where a latch
+* left to itself comes up either way. The flip-flop's devices are minimum, off the
+* drain's timing path.
+XBDP BD GIVEN VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ D = NOR(GIVEN, HOLD)
+XBDP2 BD1 HOLD BD VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBDN1 BD1 GIVEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBDN2 BD1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMP1 BMI1 BD1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ master input, open while ON is high
+XBMP2 BMX ONB BMI1 VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBMN2 BMX ON BMI2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMN1 BMI2 BD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMIP BM BMX VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBMIN BM BMX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMFP1 BMF1 BM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ master keeper, holds while ON is low
+XBMFP2 BMX ON BMF1 VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMFN2 BMX ONB BMF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMFN1 BMF2 BM BMF3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMFN3 BMF3 READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lets the clear below win
+XBMR BMX READY VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears the master while READY is low
+XBSP1 BSI1 BM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ slave input, open while ON is low
+XBSP2 HOLDB ON BSI1 VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBSN2 HOLDB ONB BSI2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBSN1 BSI2 BM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBSIP HOLD HOLDB VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBSIN HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBSFP1 BSF1 HOLD VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slave keeper, holds while ON is high
+XBSFP2 HOLDB ONB BSF1 VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBSFN2 HOLDB ON BSF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBSFN1 BSF2 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stop at zero current after the pass, or give up a drain that never passed
 XZNP1 ZERON PASSED VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

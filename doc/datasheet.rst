@@ -71,24 +71,24 @@ Performance
      - ff_hot, 1.8 V, 70 C
    * - Net battery power at 6.7 ohm (uW)
      - 100 at tt, 65 at every corner
-     - 111.3
-     - 100.3
-     - 92.0
+     - 111.2
+     - 99.8
+     - 91.5
    * - Ideality index
      -
      - 0.43
-     - 0.39
+     - 0.38
      - 0.35
    * - Net battery power at 4.8 ohm (uW)
      -
      - 186.7
-     - 171.4
-     - 166.6
+     - 171.0
+     - 166.3
    * - Net battery power with a 1.3 V battery (uW)
      - 65 (stretch)
-     - 103.9
-     - 89.8
-     - 108.0
+     - 103.4
+     - 90.0
+     - 107.8
    * - Controller current, sequencer included (uA)
      - 20 at tt
      - 14.6
@@ -108,10 +108,10 @@ Performance
      - 20
      - 4.63
      - 5.81
-     - 4.04
+     - 3.89
    * - Reference within 5% of its final current (us)
      - 15
-     - 4.39
+     - 4.40
      - 5.18
      - 4.25
    * - VC lowest and highest while charging (V)
@@ -126,8 +126,8 @@ Performance
      - 1.87
    * - Largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V)
      - 1.95
-     - 1.73, 1.72
-     - 1.71, 1.86
+     - 1.72, 1.72
+     - 1.72, 1.88
      - 1.94, 1.94
    * - Drains from 1 us after the link is lost
      - 0
@@ -136,16 +136,16 @@ Performance
      - 0
    * - Battery current from 1 us after the link is lost (uA)
      - 20
-     - 15.6
-     - 12.4
-     - 23.1
+     - 12.2
+     - 13.9
+     - 17.9
    * - Battery current with no link (uA)
      - 20
      - 10.0
      - 7.9
-     - 14.9
+     - 15.0
 
-The trip delay comes from ``signoff sim signoff/straycoilcharger.toml tripdelay --corner CORNER``, and every other row from ``signoff sim signoff/straycoilcharger.toml charge startup startlatch linkloss nolink --corner CORNER`` runs at tt, ss_cold and ff_hot on the design as committed. In both the comparator, one-shot and reference are simulated from their extracted layout (capacitance only), and the half-bridge and sequencer from their schematics. A fast part at 1.4 V and 70 C delivers 109.8 uW. The mismatch figures are in the Comparator section.
+The trip delay comes from ``signoff sim signoff/straycoilcharger.toml tripdelay --corner CORNER``, and every other row from ``signoff sim signoff/straycoilcharger.toml charge startup startlatch linkloss nolink --corner CORNER`` runs at tt, ss_cold and ff_hot on the design as committed. In both the comparator, one-shot and reference are simulated from their extracted layout (capacitance only), and the half-bridge and sequencer from their schematics. A fast part at 1.4 V and 70 C delivers 109.6 uW. The mismatch figures are in the Comparator section.
 
 The ideality index is the net battery power over the 260 uW that the 118 mV EMF offers a matched load at 6.7 ohm.
 
@@ -271,10 +271,12 @@ The figures below are from the half-bridge's schematic. The half-bridge bench st
 
 MO turns on while LX is still rising, so LX passes VBAT with MO already conducting and neither diode conducts. The zero-current stop reaches MO shortly after the coil current reverses. That small reverse current pulls LX down during the second dead time, so LX never rises onto MO's drain diode at the end of a drain.
 
+A drain that has not lifted LX past VBAT within 6 to 11 ns (the delayed ON) is given up. The drain after a given-up one is refused: MG stays closed, LX stays low and MO off, and that drain clears the back-off, so a ring too weak to charge costs MG's gate charge at most on every other drain and rings twice as long before the next. READY low clears the back-off, so the first drain after power-up is never refused. On the link-loss bench the back-off took the battery current from 1 us after the step from 23.0 to 17.9 uA at ff_hot. On the charge bench net power moved from 111.22 to 111.24 uW at tt, from 99.88 to 99.79 uW at ss_cold and from 91.63 to 91.53 uW at ff_hot (``signoff sim`` runs before and after the change, tt, ss_cold and ff_hot).
+
 Power budget
 ------------
 
-The half-bridge carries three means against the device limit and the link loss, and each one costs power. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built, from ``signoff sim`` runs made while the one-shot's top code bit still had eight ramp units. The design as committed reads 111.3 uW in the same case.
+The half-bridge carries three means against the device limit and the link loss, and each one costs power; the back-off after a given-up drain, added later, costs none that the charge bench resolves. The table gives net battery power on the charge bench at tt (1.6 V, 6.7 ohm) with each means and without it, everything else as built, from ``signoff sim`` runs made while the one-shot's top code bit still had eight ramp units. The design as committed reads 111.2 uW in the same case.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +543,6 @@ Limitations
 -----------
 
 - The largest voltage across a 1.8-V device on LX is 1.94 V at ff_hot, 10 mV under the limit. It comes from the zero-current sense device, whose drain falls about 0.14 V below VSS as ON rises, while LX itself peaks at 1.87 V.
-- At ff_hot the battery current from 1 us after the link is lost is 23.1 uA against 20 uA, because one one-shot pulse still falls in that window.
 - On a ring that grows from zero, CMP gives one extra low pulse of about 7 ns at the first cycle that releases the comparator, at every corner, which the sequencer can count as an extra crossing.
 - With 1.5 V peak on VC the comparator's sense node falls to -0.164 V at tt and -0.177 V at ss_cold, below the -0.15 V that its clamp is meant to hold.
 - Below about 1.29 V at ss_cold the one-shot's on-time at code 7 runs more than 25% above its tt value. With code 15 and the zero-current stop this does not set the drain's length.

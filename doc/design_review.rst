@@ -95,7 +95,7 @@ The first cut was reviewed against the limits after it met every transistor row 
    * - D1
      - With the EMF stepped to zero the battery keeps the tank ringing at 0.25 to 0.30 V peak, a drain follows every third cycle, and the battery loses 80 to 100 uW.
      - high
-     - A drain ends at the coded on-time or at zero coil current, whichever comes first, and a drain whose LX never rises past VBAT ends with MG closed, so a decaying ring stops being drained.
+     - A drain ends at the coded on-time or at zero coil current, whichever comes first, and a drain whose LX never rises past VBAT ends with MG closed, so a decaying ring stops being drained. The drain after a given-up one is refused with MG held closed, so a ring too weak to charge costs MG's gate charge at most on every other drain.
      - Rows link_loss_drains and link_loss_current on the link-loss bench, every corner.
    * - D2
      - LX rises to 2.5 to 2.8 V for about 0.2 ns at both edges of every drain, across MG's drain and the LX sense gate.

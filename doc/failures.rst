@@ -150,6 +150,9 @@ Detector output below VSS
 LX above 1.95 V at ss_cold at the start of a drain
    With 4.1 pF on LX, the path from the LX sense inverter to MO's gate took 0.8 ns at ss_cold while the coil lifted LX at 2.5 V/ns. In the half-bridge bench LX reached 2.05 V at 16 mA, before MO was on. The sense threshold is now near 0.6 V instead of VBAT/2, the NAND takes LX's edge on its output device, and the MO driver is skewed for a fast turn-on. LX now peaks at 1.87 V in the same case, and the largest device voltage on the charge bench at ss_cold and 4.8 ohm is 1.86 V. A third MIM unit also fixed it but cost about 4 uW at tt (106.5 against 110.9 uW), so it was not kept.
 
+Battery current after a loss of the link over its limit at ff_hot
+   After the sequencer's first period was corrected, the link-loss bench at ff_hot read 23.0 uA against 20. The drain at 2.56 us, 0.5 us after the step, lifted LX to 1.81 V without latching the pass of VBAT and was given up; the ring still toggled the comparator, and the next drain, at 3.12 us inside the window, was given up with LX at 0.38 V. Opening and closing MG for it took about 5.8 pC from the battery, 5.6 uA over the 1 us window. The no-link current at ff_hot is 14.9 uA (comparator 7.7, one-shot 4.0, reference 2.2, half-bridge 1.1 uA, from an operating point and a run of the no-link deck with a meter on each block), so that drain alone set the miss. The half-bridge now refuses the drain after a given-up one, with MG held closed, through a flip-flop clocked by ON and cleared by READY. The bench reads 12.2, 13.9 and 17.9 uA at tt, ss_cold and ff_hot, and net power on the charge bench moved by less than 0.1 uW at each corner. The first version had no clear: the operating point left the flip-flop set at tt and ff_hot, so the half-bridge bench's only drain was refused and printed no dead times. READY now clears it.
+
 Sequencer
 ---------
 

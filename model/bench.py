@@ -169,7 +169,8 @@ xin1p onbar trigger vbat vbat sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xin2n on onbar 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2p on onbar vbat vbat sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstopload 0 stop 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhb vbat 0 lx on stop halfbridge
+vready ready 0 pwl(0 0 0.1n {{vdd}})
+xhb vbat 0 lx on stop ready halfbridge
 cwlx lx 0 {loads['lx']}
 cwon on 0 {loads['on']}
 cwstop stop 0 {loads['stop']}
@@ -343,7 +344,7 @@ xos vctl 0 cmp arm ready ton0 ton1 ton2 ton3 ibos 0 on oneshot
 cwire cmp 0 {loads['cmp']}
 
 * half-bridge as ON's load, LX held quiet
-xhb vctl 0 lx on stophb halfbridge
+xhb vctl 0 lx on stophb ready halfbridge
 rlx lx 0 1k
 cwlx lx 0 {loads['lx']}
 cwon on 0 {loads['on']}
@@ -454,7 +455,7 @@ xseq cmp ready ncyc0 ncyc1 ncyc2 ncyc3 arm vctl 0 sequencer
 * With LX held low the half-bridge gives up each drain, so the one-shot's pulse ends
 * early as it does when charging. A pulse held for the whole code drew about 1.2 uA
 * more at tt than the charge bench's controller.
-xhb vbat 0 lx on stophb halfbridge
+xhb vbat 0 lx on stophb ready halfbridge
 rlx lx 0 1k
 cwlx lx 0 {loads['lx']}
 cwon on 0 {loads['on']}

@@ -39,21 +39,21 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 
 | figure | limit | tt, 1.6 V, 27 C | ss_cold, 1.4 V, 0 C | ff_hot, 1.8 V, 70 C |
 | --- | --- | --- | --- | --- |
-| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 111.3 | 100.3 | 92.0 |
-| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 103.9 | 89.8 | 108.0 |
+| net battery power at 6.7 ohm (uW) | 100 at tt, 65 at every corner | 111.2 | 99.8 | 91.5 |
+| net battery power with a 1.3 V battery (uW) | 65 (stretch) | 103.4 | 90.0 | 107.8 |
 | controller current, sequencer included (uA) | 20 at tt | 14.6 | 11.5 | 22.1 |
 | comparator trip delay on a 0.3 V ring, extracted (ns) | 8 | 6.88 | 7.64 | 6.29 |
 | first drain after the start of a 5 us battery ramp (us) | 20 | 9.05 | 10.82 | 7.72 |
-| reference within 5% of its final current (us) | 15 | 4.39 | 5.18 | 4.25 |
+| reference within 5% of its final current (us) | 15 | 4.40 | 5.18 | 4.25 |
 | trip point within 12 mV, 40 mismatch samples | 39 of 40 at ss_cold (own rows at tt and ff_hot) | 40 of 40 | 40 of 40 | 40 of 40 |
-| largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V) | 1.95 (own row) | 1.73, 1.72 | 1.71, 1.86 | 1.94, 1.94 |
-| battery current after a loss of the link (uA) | 20 (own row) | 15.6 | 12.4 | 23.1 |
-| battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 14.9 |
+| largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V) | 1.95 (own row) | 1.72, 1.72 | 1.72, 1.88 | 1.94, 1.94 |
+| battery current after a loss of the link (uA) | 20 (own row) | 12.2 | 13.9 | 17.9 |
+| battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 15.0 |
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 | net battery power, model against the charge bench (uW) | 15% apart at tt and ss_cold | 112.5 against 111.2, +1.1% | 99.5 against 99.9, -0.4% | 93.6 against 91.6, +2.2% |
 
-A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.8 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows, the battery current after a loss of the link at ff_hot and the 140 uW stretch goal are not met. These are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.6 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
