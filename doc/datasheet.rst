@@ -165,76 +165,76 @@ The coil's ESR sets the tank's Q and so the power that reaches the battery. The 
      - Largest voltage on a 1.8-V device on LX (V)
    * - tt
      - 4.8
-     - 186.6
+     - 186.7
      - 1.71
      - -0.89, 0.93
-     - 1.727
+     - 1.723
    * - tt
      - 5.4
-     - 158.1
+     - 158.3
      - 1.71
-     - -0.83, 0.87
-     - 1.728
+     - -0.84, 0.87
+     - 1.726
    * - tt
      - 6.1
-     - 130.9
+     - 130.4
      - 1.70
      - -0.78, 0.81
-     - 1.727
+     - 1.726
    * - tt
      - 6.7
      - 111.2
      - 1.69
      - -0.73, 0.76
-     - 1.694
+     - 1.720
    * - ss_cold
      - 4.8
-     - 171.4
-     - 1.85
-     - -0.92, 0.95
-     - 1.855
+     - 171.0
+     - 1.87
+     - -0.92, 0.96
+     - 1.876
    * - ss_cold
      - 5.4
      - 144.2
      - 1.84
      - -0.86, 0.89
-     - 1.836
+     - 1.842
    * - ss_cold
      - 6.1
-     - 118.6
-     - 1.75
+     - 118.3
+     - 1.78
      - -0.79, 0.82
-     - 1.751
+     - 1.779
    * - ss_cold
      - 6.7
-     - 99.9
+     - 99.8
      - 1.71
      - -0.75, 0.77
-     - 1.719
+     - 1.718
    * - ff_hot
      - 4.8
-     - 166.7
+     - 166.3
      - 1.89
      - -0.87, 0.91
      - 1.939
    * - ff_hot
      - 5.4
-     - 138.4
+     - 138.0
      - 1.89
      - -0.81, 0.85
-     - 1.942
+     - 1.939
    * - ff_hot
      - 6.1
      - 111.0
      - 1.88
      - -0.76, 0.79
-     - 1.937
+     - 1.936
    * - ff_hot
      - 6.7
-     - 91.6
+     - 91.5
      - 1.87
      - -0.72, 0.75
-     - 1.937
+     - 1.939
 
 Half-bridge timing
 ------------------
@@ -315,25 +315,25 @@ The Python model in model/ steps the tank interval by interval through each drai
      - ss_cold
      - ff_hot
    * - Model
-     - 110.3
-     - 112.5
-     - 105.4
+     - 110.1
+     - 112.4
+     - 105.3
      - 99.5
-     - 93.6
+     - 93.4
    * - Transistors, charge bench
-     - 109.3
+     - 108.9
      - 111.2
      - 103.8
-     - 99.9
-     - 91.6
+     - 99.8
+     - 91.5
    * - Difference (%), limit 15 at tt and ss_cold
-     - +0.9
+     - +1.1
      - +1.1
      - +1.4
-     - -0.4
-     - +2.2
+     - -0.2
+     - +2.0
 
-At tt and 1.6 V the model receives 561.0 uW from the link and loses 345.8 uW in the coil's ESR, 35.1 uW in MG, 6.4 uW in MO, 8.5 uW when MG discharges LX and 14.7 uW in the comparator's input clamp, which loads VC on every negative half-cycle. Of the 150.6 uW that reaches the battery, 14.8 uW goes back into gate and driver charge and 23.3 uW into the controller. The comparator's input-referred noise, an estimate from a .noise run of its front end, is 41 uV rms, which is about 1.3 ps of trip jitter on the slope of VC. The model with that noise and without it differs by less than 0.001 uW.
+At tt and 1.6 V the model receives 560.6 uW from the link and loses 345.5 uW in the coil's ESR, 35.1 uW in MG, 6.4 uW in MO, 8.4 uW when MG discharges LX and 14.7 uW in the comparator's input clamp, which loads VC on every negative half-cycle. Of the 150.6 uW that reaches the battery, 14.8 uW goes back into gate and driver charge and 23.4 uW into the controller. The comparator's input-referred noise, an estimate from a .noise run of its front end, is 41 uV rms, which is about 1.3 ps of trip jitter on the slope of VC. The model with that noise and without it differs by less than 0.001 uW.
 
 Design curves
 -------------
@@ -344,15 +344,15 @@ The ideality index is net battery power over the power that the EMF offers a mat
 
 .. image:: ideality.png
 
-Net battery power falls from about 188 uW at 4.8 ohm to 112 uW at 6.7 ohm at tt. The model stays within 2.2% of every transistor point. It reads high at tt and ff_hot and low at ss_cold, by 2.0% at 4.8 ohm (167.9 against 171.4 uW).
+Net battery power falls from about 188 uW at 4.8 ohm to 112 uW at 6.7 ohm at tt. The model stays within 2.1% of every transistor point. It reads high at tt and ff_hot and low at ss_cold, by 1.8% at 4.8 ohm (167.9 against 171.0 uW).
 
 .. image:: model_esr.png
 
-Below code 4 the drain ends while the coil current is still high, and the power falls steeply. From code 8 upward the zero-current stop ends every drain and the code no longer matters. The model puts the highest power at codes 5 and 6 (117.7 uW at 1.6 V, about 5 uW above code 15). Those codes end the drain with current still flowing, which lifts LX at the end of the drain, and on the charge bench code 4 at 1.8 V takes a device on LX to 1.952 V against the 1.95 V rule, so code 15 is used at every voltage.
+Below code 4 the drain ends while the coil current is still high, and the power falls steeply. From code 8 upward the zero-current stop ends every drain and the code no longer matters. The model puts the highest power at codes 5 and 6 (117.7 uW at 1.6 V, about 5 uW above code 15). Those codes end the drain with current still flowing, which lifts LX at the end of the drain, and on the charge bench code 4 at 1.8 V takes a device on LX to 1.947 V, 3 mV under the 1.95 V rule (1.952 V in the run before the half-bridge's back-off), so code 15, which the zero-current stop ends, is used at every voltage. At code 0 and 1.4 V the model reads 119.0 uW, above code 1. There its result jumps with tens of picoseconds of on-time (117.5 uW at 4.821 ns, 103.4 uW at 4.85 ns and 69.6 uW at 5.0 ns, from model runs with the same parameters): the short drain ends where the model has MO's body diode carry current into the battery in the second dead time (31.8 uW of diode loss at 4.818 ns, none at 5.0 ns). This has not been checked against transistors, so the curve is not to be read below code 1.
 
 .. image:: model_code.png
 
-A drain every three or four cycles (NCYC = 2 or 3) gives the most power, 115.1 and 112.5 uW at tt in the model. A drain every cycle (NCYC = 0) takes more charge from the battery than the tank delivers.
+A drain every three or four cycles (NCYC = 2 or 3) gives the most power, 114.9 and 112.4 uW at tt in the model. A drain every cycle (NCYC = 0) takes more charge from the battery than the tank delivers.
 
 .. image:: model_cycles.png
 
@@ -547,3 +547,4 @@ Limitations
 - With 1.5 V peak on VC the comparator's sense node falls to -0.164 V at tt and -0.177 V at ss_cold, below the -0.15 V that its clamp is meant to hold.
 - Below about 1.29 V at ss_cold the one-shot's on-time at code 7 runs more than 25% above its tt value. With code 15 and the zero-current stop this does not set the drain's length.
 - The net battery power misses the 140 uW stretch goal at tt.
+- The power model jumps with tens of picoseconds of on-time near code 0 at 1.4 V, a result that has not been compared with transistors, so its code curve is not to be read below code 1.

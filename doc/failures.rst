@@ -124,10 +124,10 @@ Gain node ceiling high at ss_cold
    At ss_cold the gain node X idled at 0.86 V while the second stage switched only once X had fallen to about 0.42 V, because the ceiling device XK runs at eight times the current density of its replica XD2 and with its source well below its body. X had to slew 0.44 V, and the extracted trip delay at ss_cold was 7.9 ns. XD2 is now w = 0.42 um instead of 1 um, which lowers the ceiling at every corner, and the buffers XN3 and XP4 are wider. The extracted trip delay at ss_cold came down to 7.64 ns. A replica of l = 0.7 um gave 7.53 ns, but in one of 40 mismatch samples at ff_hot it put the ceiling at the second stage's threshold, and that sample tripped at +10.3 mV (+5.1 mV with l = 0.5 um), so the shorter replica was kept.
 
 Wide clamp switch leaking at ff_hot
-   A clamp driver XCP of w = 1.5 um instead of 0.42 um lifts CG on a smaller step of DD. At ff_hot, however, DD sits about 80 mV below VCTL at the trip point, and the wider XCP leaked enough to hold CG at 0.34 V there, with the clamp close to conducting. XCK, which parks CG, is now l = 2 um instead of 8 um, and CG sits at 0.06 V at the trip point at ff_hot.
+   A clamp driver XCP of w = 1.5 um instead of 0.42 um lifts CG on a smaller step of DD. At ff_hot, however, DD sits about 80 mV below VCTL at the trip point, and the wider XCP leaked enough to hold CG at 0.34 V there, with the clamp close to conducting. XCK, which parks CG, is now l = 2 um instead of 8 um, and CG sits at 0.06 V at the trip point at ff_hot. On the schematic at tt, about 3.5 of the 4.2 ns that the clamp takes to act are spent by DD falling from 1.6 V, where it rests, to XCP's threshold near 1.0 V. A 20 nA current that held CG above VSS at rest, in place of XCK, moved the sense node only from -0.123 to -0.119 V, and holding DD near XCP's threshold at rest would take XPD's unit current, more than the rest budget has left at ff_hot.
 
 Late release on a small ring
-   On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. The gain node integrates that difference over the positive half-wave, so a marginal release always completes near the next falling crossing. At the first cycle that releases at all, it comes just after that crossing, and CMP gives a low pulse of about 7 ns. A floor that holds the gain node near the threshold after a trip, as the ceiling does before it, would shorten the release, but it would add its current to the rest current. The full-unit sink left 1 extra edge at every corner, and none at ff_hot only with the lower ceiling that was not kept. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. The row stays open in signoff/pending.
+   On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. The gain node integrates that difference over the positive half-wave, so a marginal release always completes near the next falling crossing. At the first cycle that releases at all, it comes just after that crossing, and CMP gives a low pulse of about 7 ns. A floor that holds the gain node near the threshold after a trip, as the ceiling does before it, would shorten the release, but it would add its current to the rest current. The full-unit sink left 1 extra edge at every corner, and none at ff_hot only with the lower ceiling that was not kept. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. To see whether a shorter gain node would do, its wiring capacitance in the extracted netlist at tt (9.4 fF) was scaled by hand outside the design: with none of it the edges bench gave no extra edge, and with a quarter or a half of it still one, so no route of the gain node that can be drawn removes the edge. The row stays open in signoff/pending.
 
 Half-bridge
 -----------

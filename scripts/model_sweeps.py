@@ -6,6 +6,7 @@ import concurrent.futures
 import csv
 import dataclasses
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -50,6 +51,8 @@ def simulate(benches, corners, supplies, folder, jobs, reuse=False):
         log("reading the runs of an earlier " + " ".join(command))
     else:
         log(" ".join(command))
+        # no log of an earlier sweep may stand in for a run of this one
+        shutil.rmtree(folder, ignore_errors=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "sim.log").write_text(result.stdout + result.stderr)

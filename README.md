@@ -51,7 +51,7 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 | battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 15.0 |
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
-| net battery power, model against the charge bench (uW) | 15% apart at tt and ss_cold | 112.5 against 111.2, +1.1% | 99.5 against 99.9, -0.4% | 93.6 against 91.6, +2.2% |
+| net battery power, model against the charge bench (uW) | 15% apart at tt and ss_cold | 112.4 against 111.2, +1.1% | 99.5 against 99.8, -0.2% | 93.4 against 91.5, +2.0% |
 
 A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.6 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These are listed in [signoff/pending](signoff/pending).
 
@@ -125,9 +125,9 @@ The table comes from the model bench's runs in `make model-sweeps` (`signoff sim
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| model, net battery power (uW) | 112.5 | 99.5 | 93.6 |
-| transistors, charge bench (uW) | 111.2 | 99.9 | 91.6 |
-| error (%), limit 15 at tt and ss_cold | +1.1 | -0.4 | +2.2 |
+| model, net battery power (uW) | 112.4 | 99.5 | 93.4 |
+| transistors, charge bench (uW) | 111.2 | 99.8 | 91.5 |
+| error (%), limit 15 at tt and ss_cold | +1.1 | -0.2 | +2.0 |
 
 The comparator's input clamp is the term that an ideal tank leaves out. Below about -35 mV on VC it holds the sense node through the series resistor, so it loads the tank with about 0.19 mS on every negative half-cycle and costs about 15 uW. Without it the model read 6.9% high at tt. The bench takes about 9 minutes at each corner, most of it the charge run. The controller current is taken with the one-shot's pulses ended by the half-bridge, as in the top level. Held for the whole code 15 on-time they drew 15.6 uA at tt against the charge bench's 14.35 uA.
 
