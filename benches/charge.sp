@@ -24,6 +24,12 @@ meas tran lxmax max v(lx) from=2.0301u to=3.8u
 meas tran lxmin min v(lx) from=2.0301u to=3.8u
 meas tran vcmax max v(vc) from=2.0301u to=3.8u
 meas tran vcmin min v(vc) from=2.0301u to=3.8u
+
+* closest approach of VC to either rail
+let railmargin = v(vc)
+let top = v(vbat) - v(vc)
+let railmargin = railmargin + (top - railmargin)*(top lt railmargin)
+meas tran vcrail min railmargin from=2.0301u to=3.8u
 let net_power = power_w*1e6
 let controller = controller_a*1e6
 
@@ -63,6 +69,7 @@ echo "lx_max_v = $&lxmax"
 echo "lx_min_v = $&lxmin"
 echo "vc_max_v = $&vcmax"
 echo "vc_min_v = $&vcmin"
+echo "vc_rail_margin_v = $&vcrail"
 echo "lx_device_max_v = $&devicemax"
 .endc
 

@@ -6,7 +6,7 @@ STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link t
 Application circuit
 -------------------
 
-Connect the coil between LX and the tuning capacitor C_R, and C_R to VMID. VC is the node between the coil and C_R. Decouple VMID to VSS and bias it at half the battery (the testbenches use 1 Mohm from VBAT, 1 Mohm to VSS and 1 uF). Tie VCTL to VBAT next to the battery. The VC pad must have no diode to VSS, because VC swings about 0.7 V below ground at 6.7 ohm and about 1.45 V below ground when the tank rings free at 4.8 ohm.
+Connect the coil between LX and the tuning capacitor C_R, and C_R to VMID. VC is the node between the coil and C_R. Decouple VMID to VSS and bias it at half the battery (the testbenches use 1 Mohm from VBAT, 1 Mohm to VSS and 1 uF). Tie VCTL to VBAT next to the battery. The VC pad must have no diode to VSS, because VC swings about 0.7 V below ground at 6.7 ohm and about 1.45 V below ground when the tank rings free at 4.8 ohm. Note that VC therefore does not swing about VMID inside the rails, as the specification asks. The coil is VC's only DC path and returns to LX, which MG holds at VSS between drains, so VC swings about VSS and VMID sets only C_R's own bias.
 
 .. list-table::
    :header-rows: 1
@@ -546,5 +546,6 @@ Limitations
 - On a ring that grows from zero, CMP gives one extra low pulse of about 7 ns at the first cycle that releases the comparator, at every corner, which the sequencer can count as an extra crossing.
 - With 1.5 V peak on VC the comparator's sense node falls to -0.164 V at tt and -0.177 V at ss_cold, below the -0.15 V that its clamp is meant to hold.
 - Below about 1.29 V at ss_cold the one-shot's on-time at code 7 runs more than 25% above its tt value. With code 15 and the zero-current stop this does not set the drain's length.
+- VC swings about VSS, 0.72 to 0.75 V below it at 6.7 ohm and 0.87 to 0.92 V below it at 4.8 ohm while charging, so the specification's swing of the sensed node inside the rails is not met. Blocking LX from the coil with 1 nF and biasing VC from VMID kept VC inside the rails in simulation, but no comparator built for that input kept the trip delay at ss_cold under 8 ns on the extracted core.
 - The net battery power misses the 140 uW stretch goal at tt.
 - The power model jumps with tens of picoseconds of on-time near code 0 at 1.4 V, a result that has not been compared with transistors, so its code curve is not to be read below code 1.

@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Fin
      - VC swings about the average of LX, to -0.7 V at 6.7 ohm and -1.45 V ringing free at 4.8 ohm, and a pad diode to VSS on VC would clamp the tank.
      - medium
      - The VC pad must have no diode to VSS. The comparator's input resistor is poly over field oxide.
-     - The charge bench prints the extremes of VC, and ``make esr`` records them from 4.8 to 6.7 ohm at each corner in doc/esr_sweep.csv.
+     - Rows vc_inside_rails and vc_inside_rails_low_esr, which stay open because VC falls 0.72 to 0.92 V below VSS. ``make esr`` records VC's extremes in doc/esr_sweep.csv.
    * - C1
      - At VBAT = 1.8 V and -1.45 V on VC the common-gate device's source clamps at a junction drop below ground, the gain node follows, and the PMOS load and the next gate see about 2.4 V.
      - high

@@ -25,7 +25,7 @@ STRAYCOILCHARGER is a SKY130 hard macro that charges the battery of an implanted
                                             |                        ^ NCYC[3:0]
 ```
 
-The coil is the only DC path of VC, and it returns to LX, which sits at ground except during a drain. VC therefore swings about ground, to about -0.7 V at 6.7 ohm, and the pad that carries VC must have no diode to VSS.
+The coil is the only DC path of VC, and it returns to LX, which sits at ground except during a drain. VC therefore swings about ground, to about -0.7 V at 6.7 ohm, and the pad that carries VC must have no diode to VSS. The specification asks for the sensed node to swing symmetrically inside the rails about VMID, and this design does not meet that. VC falls 0.72 to 0.92 V below VSS while charging, and the two rows that hold it inside the rails are open in signoff/pending.
 
 ## Results
 
@@ -49,11 +49,12 @@ The comparator, one-shot and reference are drawn by layout/core.py (`make layout
 | largest voltage on a 1.8-V device on LX, 6.7 and 4.8 ohm (V) | 1.95 (own row) | 1.72, 1.72 | 1.72, 1.88 | 1.94, 1.94 |
 | battery current after a loss of the link (uA) | 20 (own row) | 12.2 | 13.9 | 17.9 |
 | battery current with no link (uA) | 20 (own row) | 10.0 | 7.9 | 15.0 |
+| VC's closest approach to a rail while charging, 6.7 and 4.8 ohm (V) | 0 (own rows) | -0.73, -0.89 | -0.75, -0.92 | -0.72, -0.87 |
 | comparator sense node with 1.5 V peak on VC (V) | -0.15 (own row) | -0.164 | -0.177 | -0.133 |
 | extra CMP edges on a growing ring | 0 (own row) | 1 | 1 | 1 |
 | net battery power, model against the charge bench (uW) | 15% apart at tt and ss_cold | 112.4 against 111.2, +1.1% | 99.5 against 99.8, -0.2% | 93.4 against 91.5, +2.0% |
 
-A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.6 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The sense-node and extra-edge rows and the 140 uW stretch goal are not met. These are listed in [signoff/pending](signoff/pending).
+A fast part at 1.4 V and 70 C, with the code used at every voltage, delivers 109.6 uW (own row). The net battery power is measured at the VBAT and VCTL pins over 12 tank cycles after 2 us of settling, and does not include the 0.8 uA of the VMID divider in the testbench. The rows that hold VC inside the rails, the sense-node and extra-edge rows and the 140 uW stretch goal are not met. These are listed in [signoff/pending](signoff/pending).
 
 ## Use
 
