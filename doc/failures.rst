@@ -130,7 +130,7 @@ Late release on a small ring
    On the growing ring of the edges bench, CMP is released 60 to 70 ns after a rising crossing when the ring is only 10 to 25 mV, because the gain node must climb from near VSS to the second stage's threshold on the small difference between the load and input currents. The gain node integrates that difference over the positive half-wave, so a marginal release always completes near the next falling crossing. At the first cycle that releases at all, it comes just after that crossing, and CMP gives a low pulse of about 7 ns. A floor that holds the gain node near the threshold after a trip, as the ceiling does before it, would shorten the release, but it would add its current to the rest current. The full-unit sink left 1 extra edge at every corner, and none at ff_hot only with the lower ceiling that was not kept. A pull-up of O3 starved by one mirror unit, meant to swallow such pulses, delayed every release past the falling crossing instead, and was not kept. To see whether a shorter gain node would do, its wiring capacitance in the extracted netlist at tt (9.4 fF) was scaled by hand outside the design: with none of it the edges bench gave no extra edge, and with a quarter or a half of it still one, so no route of the gain node that can be drawn removes the edge. The row stays open in signoff/pending.
 
 Sensed node swinging about ground, not mended
-   The coil is VC's only DC path, and it returns to LX, which MG holds at VSS between drains, so VC swings about VSS (0.73 V below it at 6.7 ohm and 0.89 V at 4.8 ohm at tt) and not about VMID inside the rails. A version with a 1 nF capacitor blocking LX from the coil, C_R of 653 pF for the same tuned 395 pF, 1 Mohm from VC to VMID, a switch that brings VC to VMID until READY, and a comparator that compares VC with VMID through two flipped source followers kept VC 0.13 V inside the rails at ss_cold and 4.8 ohm, and without the old input clamp it raised the charge bench's net power to 120.7 uW at tt on the schematic. The followers alone were too slow (14.4 ns at ss_cold on the schematic). A 0.5 pF capacitor from VC to each follower's output brought the schematic to 3.8 ns, but on the extracted core the delay at ss_cold alternated between 6.1 and 8.2 ns from one crossing to the next, and the gain node's load saw 2.04 V with 1.5 V peak on VC at ff_hot. A 0.2 pF capacitor gave 11.5 ns. The start-up switch first had its two gates swapped and held VC to VMID through about 1 kohm while READY was high, which halved the ring on the trip-delay bench at ff_hot. None of these versions kept the trip delay, so the shipped comparator still senses VC against VSS, and the two rows that hold VC inside the rails stay open.
+   The coil is VC's only DC path, and it returns to LX, which MG holds at VSS between drains, so VC swings about VSS (0.73 V below it at 6.7 ohm and 0.89 V at 4.8 ohm at tt) and not about VMID inside the rails. A version with a 1 nF capacitor blocking LX from the coil, C_R of 653 pF for the same tuned 395 pF, 1 Mohm from VC to VMID, a switch that brings VC to VMID until READY, and a comparator that compares VC with VMID through two flipped source followers kept VC 0.13 V inside the rails at ss_cold and 4.8 ohm, and without the old input clamp it raised the charge bench's net power to 120.7 uW at tt on the schematic. The followers alone were too slow (14.4 ns at ss_cold on the schematic). A 0.5 pF capacitor from VC to each follower's output brought the schematic to 3.8 ns, but on the extracted core the delay at ss_cold alternated between 6.1 and 8.2 ns from one crossing to the next, and the gain node's load saw 2.04 V with 1.5 V peak on VC at ff_hot. The follower's internal node swung between about 0.3 and 0.8 V on alternate crossings, so its loop rang at half the tank frequency. With 400 fF added by hand from that node to VSS in the extracted netlist the delay held at 6.0 ns, a version that has not been drawn or run on the other benches. A 0.2 pF capacitor gave 11.5 ns. The start-up switch first had its two gates swapped and held VC to VMID through about 1 kohm while READY was high, which halved the ring on the trip-delay bench at ff_hot. None of these versions kept the trip delay, so the shipped comparator still senses VC against VSS, and the two rows that hold VC inside the rails stay open.
 
 Half-bridge
 -----------
