@@ -6,7 +6,7 @@ STRAYCOILCHARGER charges a 1.4 to 1.8 V battery from a 6.78 MHz inductive link t
 Application circuit
 -------------------
 
-Connect the coil between LX and the tuning capacitor C_R, and C_R to VMID. VC is the node between the coil and C_R. Decouple VMID to VSS and bias it at half the battery (the testbenches use 1 Mohm from VBAT, 1 Mohm to VSS and 1 uF). Tie VCTL to VBAT next to the battery. The VC pad must have no diode to VSS, because VC swings about 0.7 V below ground at 6.7 ohm and about 1.45 V below ground when the tank rings free at 4.8 ohm. Note that VC therefore does not swing about VMID inside the rails, as the specification asks. The coil is VC's only DC path and returns to LX, which MG holds at VSS between drains, so VC swings about VSS and VMID sets only C_R's own bias.
+Connect the coil between LX and the tuning capacitor C_R, and C_R to VMID. VC is the node between the coil and C_R. Decouple VMID to VSS and bias it at half the battery (the testbenches use 1 Mohm from VBAT, 1 Mohm to VSS and 1 uF). Tie VCTL to VBAT next to the battery. The VC pad must have no diode to VSS, because VC swings about 0.7 V below ground at 6.7 ohm and about 1.45 V below ground when the tank rings free at 4.8 ohm. The coil is VC's only DC path and returns to LX, which MG holds at VSS between drains, so VC swings about VSS and VMID sets only C_R's own bias.
 
 .. list-table::
    :header-rows: 1

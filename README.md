@@ -25,7 +25,7 @@ STRAYCOILCHARGER is a SKY130 hard macro that charges the battery of an implanted
                                             |                        ^ NCYC[3:0]
 ```
 
-The coil is the only DC path of VC, and it returns to LX, which sits at ground except during a drain. VC therefore swings about ground, to about -0.7 V at 6.7 ohm, and the pad that carries VC must have no diode to VSS. The specification asks for the sensed node to swing symmetrically inside the rails about VMID, and this design does not meet that. VC falls 0.72 to 0.92 V below VSS while charging, and the two rows that hold it inside the rails are open in signoff/pending.
+The coil is the only DC path of VC, and it returns to LX, which sits at ground except during a drain. VC therefore swings about ground, to about -0.7 V at 6.7 ohm, and the pad that carries VC must have no diode to VSS. The specification asks for the sensed node to swing symmetrically inside the rails about VMID, and this design does not meet that. VC falls 0.72 to 0.92 V below VSS while charging.
 
 ## Results
 
