@@ -533,7 +533,7 @@ The sequencer counts the falling edges of CMP, the comparator's recovery edge, a
 Layout
 ------
 
-The comparator, one-shot and reference are drawn by layout/core.py (``make layout``) and pass the kit's DRC and LVS in ``signoff run signoff/core.toml``. The picture below is made from the GDS by ``make doc/core.png``. It shows, from left to right, the comparator, the one-shot and the reference, with the MIM capacitors on the right of each cell.
+The comparator, one-shot and reference are drawn by layout/core.py (``make layout``) and pass the DRC and LVS of ``signoff run signoff/core.toml``. That DRC, the kit's manufacturing deck, checks npc around a contact on poly only inside the memory-core marker (areaid:core), and poly around it not at all, so tests/test_layout_contacts.py holds the kit's 0.1 um of npc (licon.15) and 0.05 um of poly (licon.8) around every contact on poly in the three drawn cells. The picture below is made from the GDS by ``make doc/core.png``. It shows, from left to right, the comparator, the one-shot and the reference, with the MIM capacitors on the right of each cell.
 
 .. image:: core.png
 

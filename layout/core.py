@@ -396,8 +396,14 @@ def resistor(block, x, y, l, w=RES_WIDTH):
     block.box("npc", x - 0.095, y - 0.095, x + w + 0.095, top + 0.095)
     heads = []
     for hy in (y, top - RES_HEAD):
-        block.box("licon", x + w / 2 - 0.095, hy + 0.08, x + w / 2 + 0.095, hy + 2.08)
-        block.box("li", x, hy, x + w, hy + RES_HEAD + 0.08 if hy == y else hy + RES_HEAD)
+        # the slot sits 0.08 in from the poly's end, and so 0.175 inside the npc around it;
+        # li runs 0.08 past the slot's inner end, over the body
+        if hy == y:
+            c0, c1, l0, l1 = hy + 0.08, hy + RES_HEAD, hy, hy + RES_HEAD + 0.08
+        else:
+            c0, c1, l0, l1 = hy, top - 0.08, hy - 0.08, top
+        block.box("licon", x + w / 2 - 0.095, c0, x + w / 2 + 0.095, c1)
+        block.box("li", x, l0, x + w, l1)
         block.cuts("mcon", x + 0.08, hy + 0.1, x + 0.25, hy + RES_HEAD - 0.02)
         block.cuts("mcon", x + w - 0.25, hy + 0.1, x + w - 0.08, hy + RES_HEAD - 0.02)
         heads.append(block.box("met1", x + 0.05, hy + 0.03, x + w - 0.05, hy + RES_HEAD - 0.03))

@@ -160,4 +160,4 @@ The comparator's input clamp is the term that an ideal tank leaves out. Below ab
 | layout/core.py | the script that draws the comparator, one-shot and reference |
 | crossings/ | the corners of the crossings run |
 | model/ | the Python power model, its waveform measurements, its command line and the model bench |
-| tests/ | pytest tests of the converter, the logic bench, the flow script's reading of its reports the sweeps' reading of signoff output and the model, the sequencer's Icarus testbenches in tests/logic/, and the planted faults |
+| tests/ | pytest tests of the converter, the logic bench, the flow script's reading of its reports the sweeps' reading of signoff output and the model, the npc and poly margins around the drawn cells' contacts on poly, the sequencer's Icarus testbenches in tests/logic/, and the planted faults |
