@@ -210,5 +210,8 @@ Detector risers crowded after the resize
 Comparator gain node beside the second stage's output
    The gain node X and the second stage's output O2 ran on adjacent lanes. On the extraction 1.28 fF joined them, and in a trial that removed it the trip delay at ss_cold fell by 0.4 ns, because O2 swings against X while it falls. O2 now runs two lanes away, between static nets, but 1.12 fF remains, so most of the coupling lies outside the lanes.
 
+Resistor contacts at the end of the poly
+   layout/core.py placed the slot contact of each resistor's upper head with the lower head's offset, so it ran to the poly's end: 0 um of poly (licon.8, 0.05 um) and 0.095 um of npc (licon.15, 0.1 um) around it, 26, 50 and 44 contacts in the comparator, one-shot and reference. The kit's manufacturing deck, which signoff runs, checks neither margin outside areaid:core, so they passed its DRC. The upper contact now ends 0.08 um inside the poly as the lower one does, tests/test_layout_contacts.py holds both margins, and the extracted trip delay and mismatch trip point are unchanged.
+
 READY above half of VCTL at 0.3 V after extraction
    The crossings run found READY at 0.19 V with VCTL at 0.28 V on the 1 ms ramp at ss, 1.4 V and 70 C, so the readyramp bench read a rise at 0.30 V. The schematic did not show it. Below about 0.35 V every device of the READY path at ss runs far below threshold, so the extracted wiring and the gate capacitance of the one-shot and sequencer inputs carry READY up with the ramp faster than XMRD, with SU coupled to about 0.25 V, can pull it down. XMRD is now an lvt device, which at those gate voltages carries enough to win. READY then rises at 1.10 V at that crossing and at 1.09 to 1.18 V at the three corners, as before.

@@ -17,10 +17,8 @@ POLY_ENCLOSURE_NM = 50    # poly around a contact (licon.8)
 
 def poly_contact_faults(block):
     """Contacts on poly that npc or poly encloses by less than the margin, as (rule, count)"""
-    layout, cell = block.layout, block.cell
-
     def region(name):
-        return db.Region(cell.begin_shapes_rec(block.index[name])).merged()
+        return db.Region(block.cell.begin_shapes_rec(block.index[name])).merged()
 
     poly, npc, licon = region("poly"), region("npc"), region("licon")
     on_poly = licon & poly
